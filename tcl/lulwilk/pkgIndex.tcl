@@ -1,0 +1,6 @@
+package ifneeded lulwilk 0.1 [list apply {{dir} {
+    foreach file {wave.tcl count.tcl predict.tcl spice.tcl} {
+        source [file join $dir $file]
+    }
+    package provide lulwilk 0.1
+}} $dir]

@@ -1,0 +1,67 @@
+# Running ngspice from command benches
+
+namespace eval ::lulwilk::spice {}
+
+# The header and cell netlist that signoff hands a command bench
+proc ::lulwilk::spice::inputs {} {
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            error "$name is not set: run this bench through signoff"
+        }
+    }
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![file readable $::env($name)]} {
+            error "$name names $::env($name), which is missing"
+        }
+    }
+    return [list $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $::env(SIGNOFF_DIR)]
+}
+
+# Lines of an ngspice log that void its results
+proc ::lulwilk::spice::faults {text} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\y|^\s*error:|simulation\(s\) aborted|Timestep too small|no such vector|Unable to open|Too (few|many) parameters|failed!|Transient op finished|doAnalyses: .*|singular matrix} $line]} {
+            lappend found [string trim $line]
+        }
+    }
+    return $found
+}
+
+# Write a deck, run it in folder, and return its log; any fault is an error
+proc ::lulwilk::spice::run {folder name deck} {
+    set path [file join $folder $name.sp]
+    set log [file join $folder $name.log]
+    set channel [open $path w]
+    puts $channel $deck
+    close $channel
+
+    puts "running $name"
+    if {[catch {exec ngspice -b $path > $log 2>@1} message]} {
+        if {![file exists $log]} {
+            error "ngspice did not run $path: $message"
+        }
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    set faults [faults $text]
+    if {[llength $faults] > 0} {
+        error "ngspice run $name failed: [join [lrange $faults 0 2] {; }] (see $log)"
+    }
+    if {![string match "*Doing analysis at TEMP*" $text]} {
+        error "ngspice run $name ran no analysis (see $log)"
+    }
+    return $text
+}
+
+# Values printed as 'name = number' in a log, last one wins
+proc ::lulwilk::spice::values {text} {
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$} $line -> name value] && [string is double -strict $value]} {
+            dict set found [string tolower $name] $value
+        }
+    }
+    return $found
+}
