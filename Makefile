@@ -1,0 +1,30 @@
+# lulwilk
+
+SHELL := /bin/bash
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all test check convert clean
+
+all: rtl
+
+include rtl/Makefile.inc
+
+# Measurement tests
+test: all
+	tclsh tests/all.tcl
+
+# Tests, then every sign-off configuration
+check: test
+	@mkdir -p build; status=0; set -o pipefail; for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		$(SIGNOFF) run $$config | tee build/$$(basename $$config .toml).signoff.log || status=1; \
+	done; exit $$status
+
+# One whole-channel conversion at the typical corner
+convert: all
+	$(SIGNOFF) sim signoff/lulwilk.toml function --corner tt
+
+clean:
+	rm -rf build spec

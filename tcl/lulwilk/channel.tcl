@@ -1,0 +1,257 @@
+# Analog channel runs and characterisation
+
+namespace eval ::lulwilk::channel {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    variable period 4e-9
+    variable wake 1.5e-6
+    variable holdCycles 2
+    variable window [expr {(23 + 1024 + 3) * 4e-9}]
+    variable zeroLevel 0.25
+    variable refLevel 0.70
+    variable resetLevel 0.23
+    variable probes {v(xch.ramp) v(xch.vhold) v(xch.vf_sig) v(xch.vf_ramp) v(cmp)}
+}
+
+# Release time of the ramp: wake, then the hold cycles
+proc ::lulwilk::channel::release_time {} {
+    variable wake
+    variable holdCycles
+    variable period
+    return [expr {$wake + $holdCycles * $period}]
+}
+
+# Common part of every channel deck
+proc ::lulwilk::channel::preamble {title} {
+    variable root
+    lassign [::lulwilk::spice::inputs] header netlist
+    return [join [list \
+        "* $title" \
+        ".include \"$header\"" \
+        ".include \"$netlist\"" \
+        ".include \"$root/cells/lw_channel.spice\"" \
+        "" \
+        "* supplies" \
+        "VDDA vdda 0 {vdd}" \
+        "VDDD vddd 0 {vdd}" \
+        "" \
+        "* bench levels through their source resistance" \
+        "VZEROS vzero_s 0 $::lulwilk::channel::zeroLevel" \
+        "RZERO vzero_s vzero 1k" \
+        "VREFS vref_s 0 $::lulwilk::channel::refLevel" \
+        "RREF vref_s vref 1k" \
+        "VRSTS vrst_s 0 $::lulwilk::channel::resetLevel" \
+        "RRST vrst_s vrst 200" \
+        ""] \n]
+}
+
+# A control input as a PWL with 100 ps edges: a list of {time level} steps from low
+proc ::lulwilk::channel::control {name steps} {
+    set points [list 0 0]
+    foreach {time level} $steps {
+        set from [lindex $points end]
+        set to [expr {$level ? "{vdd}" : 0}]
+        lappend points [format %.4g $time] $from [format %.4g [expr {$time + 100e-12}]] $to
+    }
+    return "V[string toupper $name] $name 0 PWL([join $points { }])"
+}
+
+# Trim bits as static levels
+proc ::lulwilk::channel::trim_bits {code} {
+    set lines {}
+    for {set bit 0} {$bit < 7} {incr bit} {
+        set level [expr {($code >> $bit) & 1 ? "{vdd}" : "0"}]
+        lappend lines "VT$bit t$bit 0 $level"
+    }
+    return [join $lines \n]
+}
+
+# The channel instance and its comparator load
+proc ::lulwilk::channel::instance {} {
+    return [join [list \
+        "XCH vdda vddd 0 vsig vzero vref vrst pd s_sig s_zero s_ref ramp_rst t0 t1 t2 t3 t4 t5 t6 cmp lw_channel" \
+        "* estimated controller input load" \
+        "CCMP cmp 0 5f"] \n]
+}
+
+# One analog conversion: wake with a switch closed, hold, release the ramp
+proc ::lulwilk::channel::conversion_deck {code select level dataPath} {
+    variable wake
+    variable window
+    set release [release_time]
+    set stop [expr {$release + $window}]
+    set switches {}
+    foreach name {s_sig s_zero s_ref} {
+        set steps [expr {$name eq $select ? [list 1e-9 1 $wake 0] : {}}]
+        lappend switches [control $name $steps]
+    }
+    return [join [list \
+        [preamble "analog conversion at code $code on $select"] \
+        "VSIGS vsig_s 0 $level" \
+        "RSIG vsig_s vsig 5k" \
+        "VPD pd 0 0" \
+        {*}$switches \
+        [control ramp_rst [list 0.5e-9 1 $release 0]] \
+        [trim_bits $code] \
+        [instance] \
+        "" \
+        ".control" \
+        "save [join $::lulwilk::channel::probes { }]" \
+        "tran 1n [format %.4g $stop]" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "wrdata $dataPath [join $::lulwilk::channel::probes { }]" \
+        ".endc" \
+        ".end"] \n]
+}
+
+# The comparator edge after release; an edge already there reads as the release time
+proc ::lulwilk::channel::edge {wave release} {
+    set times [::lulwilk::wave::column $wave time]
+    set cmp [::lulwilk::wave::column $wave v(cmp)]
+    set half [expr {0.5 * [supply]}]
+    set index 0
+    foreach time $times {
+        if {$time >= $release} {
+            break
+        }
+        incr index
+    }
+    if {[lindex $cmp $index] > $half} {
+        return $release
+    }
+    if {[catch {::lulwilk::wave::crossing $times $cmp $half rise $release} found]} {
+        return none
+    }
+    return $found
+}
+
+proc ::lulwilk::channel::supply {} {
+    if {![info exists ::env(SIGNOFF_VDD)] || ![string is double -strict $::env(SIGNOFF_VDD)]} {
+        error "SIGNOFF_VDD is not set: run this bench through signoff"
+    }
+    return $::env(SIGNOFF_VDD)
+}
+
+# Run one analog conversion and return its wave
+proc ::lulwilk::channel::convert {name code select level} {
+    lassign [::lulwilk::spice::inputs] header netlist folder
+    set data [file join $folder $name.dat]
+    file delete $data
+    ::lulwilk::spice::run $folder $name [conversion_deck $code $select $level $data]
+    return [::lulwilk::wave::read $data]
+}
+
+# Count of one analog conversion, counted at 4 ns in Tcl
+proc ::lulwilk::channel::count {name code select level} {
+    set release [release_time]
+    set wave [convert $name $code $select $level]
+    return [::lulwilk::count::from_crossing [edge $wave $release] $release]
+}
+
+# Follower transfer curves: the held level and the reset level swept together
+proc ::lulwilk::channel::follower_deck {dataPath} {
+    return [join [list \
+        [preamble "follower transfer curves"] \
+        "VSIGS vsig_s 0 0.5" \
+        "RSIG vsig_s vsig 5k" \
+        "RSWEEP vsig_s vrst 200" \
+        "VPD pd 0 0" \
+        "VS_SIG s_sig 0 {vdd}" \
+        "VS_ZERO s_zero 0 0" \
+        "VS_REF s_ref 0 0" \
+        "VRAMP_RST ramp_rst 0 {vdd}" \
+        [trim_bits 64] \
+        [instance] \
+        "" \
+        ".control" \
+        "dc VSIGS 0.22 0.81 0.01" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "wrdata $dataPath v(xch.vhold) v(xch.vf_sig) v(xch.ramp) v(xch.vf_ramp)" \
+        ".endc" \
+        ".end"] \n]
+}
+
+# Curves {in out} of both followers from 0.23 to 0.80 V
+proc ::lulwilk::channel::followers {} {
+    lassign [::lulwilk::spice::inputs] header netlist folder
+    set data [file join $folder followers.dat]
+    file delete $data
+    ::lulwilk::spice::run $folder followers [follower_deck $data]
+    set wave [::lulwilk::wave::read $data]
+    set curves {}
+    foreach {in out} {v(xch.vhold) v(xch.vf_sig) v(xch.ramp) v(xch.vf_ramp)} {
+        set curve {}
+        foreach x [::lulwilk::wave::column $wave $in] y [::lulwilk::wave::column $wave $out] {
+            lappend curve [list $x $y]
+        }
+        lappend curves [lsort -real -index 0 $curve]
+    }
+    return $curves
+}
+
+# Ramps at code 0 and each bit alone, each with a held level for a delay point
+proc ::lulwilk::channel::characterise {} {
+    set release [release_time]
+    set ramps [dict create]
+    set delays {}
+    set held {}
+    set levels {0 0.25 1 0.30 2 0.35 4 0.40 8 0.45 16 0.50 32 0.55 64 0.60}
+    foreach {code level} $levels {
+        set wave [convert ramp$code $code s_sig $level]
+        set times [::lulwilk::wave::column $wave time]
+        dict set ramps $code [list $times [::lulwilk::wave::column $wave v(xch.ramp)]]
+
+        # Comparator delay from the followers' crossing to the returned edge
+        set signal [::lulwilk::wave::column $wave v(xch.vf_sig)]
+        set replica [::lulwilk::wave::column $wave v(xch.vf_ramp)]
+        set difference [lmap a $replica b $signal {expr {$a - $b}}]
+        set cross [::lulwilk::wave::crossing $times $difference 0 rise $release]
+        set edge [edge $wave $release]
+        if {$edge eq "none"} {
+            error "ramp$code: the comparator never fired for $level V"
+        }
+        set common [::lulwilk::predict::interpolate [lmap t $times v $signal {list $t $v}] $cross]
+        lappend delays [list $common [expr {$edge - $cross}]]
+
+        # Held level against the input, after the hold step
+        set hold [::lulwilk::predict::interpolate [lmap t $times v [::lulwilk::wave::column $wave v(xch.vhold)] {list $t $v}] $release]
+        lappend held [list $level $hold]
+        puts [format "ramp%d: level %.3f V held %.5f V delay %.2f ns at %.3f V" $code $level $hold [expr {($edge - $cross) * 1e9}] $common]
+    }
+    lassign [followers] fsig framp
+
+    # Signal path from the input level through the hold step
+    set path {}
+    foreach point [lsort -real -index 0 $held] {
+        lassign $point level hold
+        if {$level >= [lindex $fsig 0 0] && $hold <= [lindex $fsig end 0]} {
+            lappend path [list $level [::lulwilk::predict::interpolate $fsig $hold]]
+        }
+    }
+    set path [extend $path $fsig]
+    return [::lulwilk::predict::model $ramps $release $path $framp [lsort -real -index 0 $delays]]
+}
+
+# Extend the held-level curve beyond its points with the follower's own shape
+proc ::lulwilk::channel::extend {path fsig} {
+    lassign [lindex $path 0] lowLevel lowOut
+    lassign [lindex $path end] highLevel highOut
+    set lowShift [expr {$lowOut - [::lulwilk::predict::interpolate $fsig $lowLevel]}]
+    set highShift [expr {$highOut - [::lulwilk::predict::interpolate $fsig $highLevel]}]
+    set result {}
+    foreach point $fsig {
+        lassign $point x y
+        if {$x < $lowLevel} {
+            lappend result [list $x [expr {$y + $lowShift}]]
+        }
+    }
+    lappend result {*}$path
+    foreach point $fsig {
+        lassign $point x y
+        if {$x > $highLevel} {
+            lappend result [list $x [expr {$y + $highShift}]]
+        }
+    }
+    return $result
+}
