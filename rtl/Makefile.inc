@@ -19,7 +19,7 @@ $(LW_RTL_BUILD)/lw_cosim.vvp: $(LW_RTL_SOURCES) rtl/Makefile.inc
 	$(IVERILOG) -g2012 -Wall -s lw_cosim -o $@ $(LW_RTL_SOURCES)
 
 logic-test:
-	tclsh tests/logic/run.tcl
+	tclsh tests/logic/run.tcl icarus verilator
 
 cosim-smoke: $(LW_RTL_BUILD)/lw_cosim.vvp
 	$(NGSPICE) -b benches/dev/cosim_smoke.sp

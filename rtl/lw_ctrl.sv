@@ -119,8 +119,9 @@ module lw_ctrl #(
   assign intrusion = awake && (trig_rise || cal_rise || wr_trim || wr_zero);
 
   // Sequence the phases
-  // The trim search is not built yet, so a calibration request (cal_rise) in sleep leaves the
-  // channel asleep and only its arrival while awake is recorded as missed.
+  // A calibration request (cal_rise) in sleep is to start the trim search from STATE_SLEEP. The
+  // search does not exist yet, so the request leaves the channel asleep, and only its arrival
+  // while awake is recorded (missed).
   always_comb begin
     state_next  = state;
     timer_next  = timer - 1'b1;
@@ -239,7 +240,7 @@ module lw_ctrl #(
   end
 
   // Record a comparator already high at the count's first edge
-  // cmp_sync[1] holds the level sampled at that edge two cycles later.
+  // Two cycles after that edge, cmp_sync[1] holds the level that the edge sampled.
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       started_high <= 1'b0;
@@ -306,6 +307,7 @@ module lw_ctrl #(
     end
   end
 
+  // Hold the calibration flags low
   assign cal_done = 1'b0;
   assign cal_fail = 1'b0;
 

@@ -83,7 +83,6 @@ module lw_ctrl_tb;
 
   // Record output edges
   always @(negedge s_sig or negedge s_zero or negedge s_ref) switch_open = $realtime;
-  always @(negedge ramp_rst) ramp_release = $realtime;
   always @(posedge done) done_rise = $realtime;
 
   // Watch for unknown outputs
@@ -181,7 +180,8 @@ module lw_ctrl_tb;
     trig = 1'b0;
     sel  = SOURCE_SIG;
     @(negedge ramp_rst);
-    count_start = $realtime + PEDESTAL * PERIOD;
+    ramp_release = $realtime;
+    count_start  = ramp_release + PEDESTAL * PERIOD;
   endtask
 
   task automatic cmp_rise_at(input real when);
@@ -223,8 +223,13 @@ module lw_ctrl_tb;
     #1;
     watching = 1'b1;
     check(all_known({pd, s_sig, s_zero, s_ref, ramp_rst, trim, result, raw, zero, done, busy,
-                       ovf, cal_done, cal_fail, missed}),
+                     ovf, cal_done, cal_fail, missed}),
           "every output known in reset before the first clock edge");
+
+    // Check the reset values after two edges in reset
+    // A two-state simulator (Verilator) starts the reset flops low, so it sees no reset edge and
+    // applies the reset at the first clock edge.
+    repeat (2) @(negedge clk);
     check(pd && ramp_rst && !s_sig && !s_zero && !s_ref && !busy && !done && !ovf && !missed,
           "reset asleep with switches open and ramp held");
     check(trim == 7'd64 && zero == 10'd0 && raw == 10'd0 && result == 10'd0,
@@ -233,7 +238,7 @@ module lw_ctrl_tb;
     reset_release();
     repeat (10) @(negedge clk);
     check(all_known({pd, s_sig, s_zero, s_ref, ramp_rst, trim, result, raw, zero, done, busy,
-                       ovf, cal_done, cal_fail, missed}),
+                     ovf, cal_done, cal_fail, missed}),
           "every output known after reset release");
     check(pd && !busy && !missed,
           "trigger and calibration request held through reset leave the channel asleep");
@@ -464,7 +469,7 @@ module lw_ctrl_tb;
     rst_n = 1'b0;
     #0.1;
     check(all_known({pd, s_sig, s_zero, s_ref, ramp_rst, trim, result, raw, zero, done, busy,
-                       ovf, cal_done, cal_fail, missed}),
+                     ovf, cal_done, cal_fail, missed}),
           "every output known right after reset");
     check(pd && ramp_rst && !busy && !done && !missed && trim == 7'd64 && zero == 10'd0,
           "reset returns to sleep at once");

@@ -3,40 +3,69 @@
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 set build [file join $root build logic]
-set image [file join $build lw_ctrl_tb.vvp]
 set sources [list \
     [file join $root tests logic lw_ctrl_tb.sv] \
     [file join $root rtl lw_ctrl.sv] \
     [file join $root rtl lw_gray.sv]]
 
-# Compile
-file mkdir $build
-puts "compiling lw_ctrl_tb with iverilog"
-if {[catch {exec iverilog -g2012 -Wall -s lw_ctrl_tb -o $image {*}$sources 2>@1} message]} {
-    puts $message
-    puts "compile failed"
-    exit 1
-}
+# Take the simulators from the command line, Icarus alone by default
+set simulators [expr {[llength $argv] ? $argv : {icarus}}]
 
-# Run and echo progress
-puts "running lw_ctrl_tb"
-set channel [open "|vvp -n [list $image] 2>@1" r]
-set summary ""
-while {[gets $channel line] >= 0} {
-    puts $line
-    if {[regexp {^(\d+) passed, (\d+) failed$} $line -> passed failed]} {
-        set summary [list $passed $failed]
+proc compile {simulator} {
+    global build sources
+    set folder [file join $build $simulator]
+    file mkdir $folder
+    switch -- $simulator {
+        icarus {
+            set image [file join $folder lw_ctrl_tb.vvp]
+            exec iverilog -g2012 -Wall -s lw_ctrl_tb -o $image {*}$sources 2>@1
+            return [list vvp -n $image]
+        }
+        verilator {
+            set log [file join $folder verilator.log]
+            if {[catch {exec verilator --binary --timing -j 2 -Wno-ZERODLY \
+                    --top-module lw_ctrl_tb -Mdir $folder {*}$sources >& $log}]} {
+                error "verilator failed, see $log"
+            }
+            return [list [file join $folder Vlw_ctrl_tb]]
+        }
+        default {
+            error "unknown simulator $simulator"
+        }
     }
 }
-set status [catch {close $channel}]
 
-# Judge the summary line
-if {$summary eq ""} {
-    puts "no summary line from the testbench"
-    exit 1
+# Run one simulator and return its failure count
+proc run {simulator} {
+    puts "compiling lw_ctrl_tb for $simulator"
+    flush stdout
+    if {[catch {compile $simulator} command]} {
+        puts $command
+        puts "compile failed"
+        return 1
+    }
+    puts "running lw_ctrl_tb in $simulator"
+    flush stdout
+    set channel [open "|[join $command] 2>@1" r]
+    set failed ""
+    while {[gets $channel line] >= 0} {
+        puts $line
+        flush stdout
+        regexp {^\d+ passed, (\d+) failed$} $line -> failed
+    }
+    set status [catch {close $channel}]
+    if {$failed eq ""} {
+        puts "no summary line from $simulator"
+        return 1
+    }
+    if {$status && $failed == 0} {
+        return 1
+    }
+    return $failed
 }
-lassign $summary passed failed
-if {$status || $failed != 0} {
-    exit 1
+
+set total 0
+foreach simulator $simulators {
+    incr total [run $simulator]
 }
-exit 0
+exit [expr {$total == 0 ? 0 : 1}]
