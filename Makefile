@@ -7,13 +7,14 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all test check convert clean
 
-all: rtl
+all: cosim
 
 include rtl/Makefile.inc
 
 # Measurement tests
 test: all
 	tclsh tests/all.tcl
+	$(MAKE) logic-test
 
 # Tests, then every sign-off configuration
 check: test

@@ -255,3 +255,113 @@ proc ::lulwilk::channel::extend {path fsig} {
     }
     return $result
 }
+
+# Whole-channel conversion with the controller in d_cosim.
+# The bench writes the trim code and ZERO through the register port, then triggers once.
+# select is 0 for the signal, 1 for the zero level and 2 for the reference.
+# The trigger rises at trigger (on a 4 ns boundary), so the controller takes it 2 ns later.
+proc ::lulwilk::channel::cosim_deck {code zeroWord select level trigger} {
+    set taken [expr {$trigger + 2e-9}]
+    set done [expr {$taken + 1427 * 4e-9}]
+    set readResult [expr {$done + 70e-9}]
+    set switchRead [expr {$done + 90e-9}]
+    set readRaw [expr {$done + 180e-9}]
+    set stop [expr {$done + 200e-9}]
+    set ns [lmap time [list $trigger [expr {$trigger + 40e-9}] $readResult $switchRead $readRaw $stop] {format %.1fn [expr {$time * 1e9}]}]
+    lassign $ns trigRise trigFall resultAt readAt rawAt stopAt
+    set inputs [list d_rst_n d_trig d_sel1 d_sel0 d_low d_cmp d_write]
+    for {set bit 6} {$bit >= 0} {incr bit -1} {
+        lappend inputs [expr {($code >> $bit) & 1 ? "d_one" : "d_low"}]
+    }
+    lappend inputs d_write
+    for {set bit 9} {$bit >= 0} {incr bit -1} {
+        lappend inputs [expr {($zeroWord >> $bit) & 1 ? "d_one" : "d_low"}]
+    }
+    lappend inputs d_low d_read
+    set selLevels [list [expr {($select >> 1) & 1}] [expr {$select & 1}]]
+
+    return [join [list \
+        [preamble "whole-channel conversion at code $code, ZERO $zeroWord, select $select"] \
+        "VSIGS vsig_s 0 $level" \
+        "RSIG vsig_s vsig 5k" \
+        "" \
+        "* controller under Icarus, its clock inside" \
+        ".model controller d_cosim simulation=\"ivlng\" sim_args=\[\"./lw_cosim.vvp\"\] delay=10p" \
+        "actrl \[[join $inputs { }]\]" \
+        "+ \[d_pd d_ramp_rst d_s_sig d_s_zero d_s_ref d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0" \
+        "+ d_done d_busy d_ovf d_missed d_cal_done d_cal_fail" \
+        "+ d_data9 d_data8 d_data7 d_data6 d_data5 d_data4 d_data3 d_data2 d_data1 d_data0\] controller" \
+        "" \
+        "* bench strobes with real edges" \
+        "VLOW a_low 0 0" \
+        "VONE a_one 0 PWL(0 0 40n 0 40.1n {vdd})" \
+        "VRST_N a_rst_n 0 PWL(0 0 20n 0 20.1n {vdd})" \
+        "VWRITE a_write 0 PWL(0 0 60n 0 60.1n {vdd} 68n {vdd} 68.1n 0)" \
+        "VTRIG a_trig 0 PWL(0 0 $trigRise 0 [format %.1fn [expr {$trigger * 1e9 + 0.1}]] {vdd} $trigFall {vdd} [format %.1fn [expr {$trigger * 1e9 + 40.1}]] 0)" \
+        "VSEL1 a_sel1 0 [expr {[lindex $selLevels 0] ? "{vdd}" : 0}]" \
+        "VSEL0 a_sel0 0 [expr {[lindex $selLevels 1] ? "{vdd}" : 0}]" \
+        "VREAD a_read 0 PWL(0 0 $readAt 0 [format %.1fn [expr {$switchRead * 1e9 + 0.1}]] {vdd})" \
+        ".model in_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)" \
+        "ain \[a_low a_one a_rst_n a_write a_trig a_sel1 a_sel0 a_read cmp\]" \
+        "+ \[d_low d_one d_rst_n d_write d_trig d_sel1 d_sel0 d_read d_cmp\] in_bridge" \
+        "" \
+        "* controller outputs into the channel's buffers" \
+        ".model out_bridge dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)" \
+        "aout \[d_pd d_ramp_rst d_s_sig d_s_zero d_s_ref d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 d_t6\]" \
+        "+ \[pd ramp_rst s_sig s_zero s_ref t0 t1 t2 t3 t4 t5 t6\] out_bridge" \
+        ".model word_bridge dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=100p t_fall=100p)" \
+        "aword \[d_done d_ovf d_data9 d_data8 d_data7 d_data6 d_data5 d_data4 d_data3 d_data2 d_data1 d_data0\]" \
+        "+ \[done ovf data9 data8 data7 data6 data5 data4 data3 data2 data1 data0\] word_bridge" \
+        "" \
+        [instance] \
+        "" \
+        ".control" \
+        "save v(done) v(ovf) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(cmp) v(pd) i(VDDA)" \
+        "tran 1n $stopAt" \
+        "let data = 512*v(data9) + 256*v(data8) + 128*v(data7) + 64*v(data6) + 32*v(data5) + 16*v(data4) + 8*v(data3) + 4*v(data2) + 2*v(data1) + v(data0)" \
+        "meas tran result_word find data at=$resultAt" \
+        "meas tran raw_word find data at=$rawAt" \
+        "meas tran ovf_flag find v(ovf) at=$rawAt" \
+        "meas tran done_flag find v(done) at=$rawAt" \
+        "echo \"result_word = \$&result_word\"" \
+        "echo \"raw_word = \$&raw_word\"" \
+        "echo \"ovf_flag = \$&ovf_flag\"" \
+        "echo \"done_flag = \$&done_flag\"" \
+        "rusage time" \
+        ".endc" \
+        ".end"] \n]
+}
+
+# Run one whole-channel conversion and return raw, result and ovf
+proc ::lulwilk::channel::cosim {name code zeroWord select level {trigger 100e-9}} {
+    variable root
+    lassign [::lulwilk::spice::inputs] header netlist folder
+    set compiled [file join $root build rtl lw_cosim.vvp]
+    if {![file readable $compiled]} {
+        error "the compiled controller $compiled is missing: run make"
+    }
+    file delete [file join $folder lw_cosim.vvp]
+    file link -symbolic [file join $folder lw_cosim.vvp] $compiled
+    set text [::lulwilk::spice::run $folder $name [cosim_deck $code $zeroWord $select $level $trigger]]
+    set values [::lulwilk::spice::values $text]
+    foreach key {result_word raw_word ovf_flag done_flag} {
+        if {![dict exists $values $key]} {
+            error "$name printed no $key"
+        }
+    }
+    if {[dict get $values done_flag] < 0.5} {
+        error "$name: the controller never finished its conversion"
+    }
+    set words {}
+    foreach key {raw_word result_word} {
+        set value [dict get $values $key]
+        if {abs($value - round($value)) > 0.01} {
+            error "$name: $key reads $value, between codes"
+        }
+        lappend words [expr {int(round($value))}]
+    }
+    lassign $words raw result
+    set cpu [regexp -inline {Total analysis time \(seconds\) = ([0-9.]+)} $text]
+    puts "$name: raw $raw result $result ovf [dict get $values ovf_flag] ([lindex $cpu 1] s of analysis)"
+    return [dict create raw $raw result $result ovf [expr {[dict get $values ovf_flag] > 0.5}]]
+}

@@ -37,7 +37,11 @@ proc ::lulwilk::spice::run {folder name deck} {
     close $channel
 
     puts "running $name"
-    if {[catch {exec ngspice -b $path > $log 2>@1} message]} {
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b $path > $log 2>@1} message]
+    cd $here
+    if {$failed} {
         if {![file exists $log]} {
             error "ngspice did not run $path: $message"
         }
