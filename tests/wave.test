@@ -135,3 +135,11 @@ test worst-garbled {a figure that is no number fails} -body {
 test worst-empty {an empty set fails} -body {
     ::lulwilk::wave::worst {} max
 } -returnCodes error -match glob -result {*no figures*}
+
+test read-sweep {a DC sweep reads with its sweep as the scale} {
+    ::lulwilk::wave::column [::lulwilk::wave::read [file join $cases sweep.dat] v-sweep] v(out)
+} {0.9 1.0}
+
+test read-wrong-scale {a sweep read as time fails} -body {
+    ::lulwilk::wave::read [file join $cases sweep.dat]
+} -returnCodes error -match glob -result {*must start with time*}

@@ -9,6 +9,7 @@ namespace eval ::lulwilk::channel {
     variable zeroLevel 0.25
     variable refLevel 0.70
     variable resetLevel 0.23
+    variable step 5n
     variable probes {v(xch.ramp) v(xch.vhold) v(xch.vf_sig) v(xch.vf_ramp) v(cmp)}
 }
 
@@ -50,7 +51,7 @@ proc ::lulwilk::channel::control {name steps} {
     foreach {time level} $steps {
         set from [lindex $points end]
         set to [expr {$level ? "{vdd}" : 0}]
-        lappend points [format %.4g $time] $from [format %.4g [expr {$time + 100e-12}]] $to
+        lappend points [format %.4fn [expr {$time * 1e9}]] $from [format %.4fn [expr {$time * 1e9 + 0.1}]] $to
     }
     return "V[string toupper $name] $name 0 PWL([join $points { }])"
 }
@@ -96,7 +97,7 @@ proc ::lulwilk::channel::conversion_deck {code select level dataPath} {
         "" \
         ".control" \
         "save [join $::lulwilk::channel::probes { }]" \
-        "tran 1n [format %.4g $stop]" \
+        "tran $::lulwilk::channel::step [format %.4fn [expr {$stop * 1e9}]]" \
         "set wr_singlescale" \
         "set wr_vecnames" \
         "wrdata $dataPath [join $::lulwilk::channel::probes { }]" \
@@ -178,7 +179,7 @@ proc ::lulwilk::channel::followers {} {
     set data [file join $folder followers.dat]
     file delete $data
     ::lulwilk::spice::run $folder followers [follower_deck $data]
-    set wave [::lulwilk::wave::read $data]
+    set wave [::lulwilk::wave::read $data v-sweep]
     set curves {}
     foreach {in out} {v(xch.vhold) v(xch.vf_sig) v(xch.ramp) v(xch.vf_ramp)} {
         set curve {}
@@ -317,7 +318,7 @@ proc ::lulwilk::channel::cosim_deck {code zeroWord select level trigger} {
         "" \
         ".control" \
         "save v(done) v(ovf) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(cmp) v(pd) i(VDDA)" \
-        "tran 1n $stopAt" \
+        "tran $::lulwilk::channel::step $stopAt" \
         "let data = 512*v(data9) + 256*v(data8) + 128*v(data7) + 64*v(data6) + 32*v(data5) + 16*v(data4) + 8*v(data3) + 4*v(data2) + 2*v(data1) + v(data0)" \
         "meas tran result_word find data at=$resultAt" \
         "meas tran raw_word find data at=$rawAt" \

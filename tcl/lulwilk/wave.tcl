@@ -4,8 +4,9 @@ namespace eval ::lulwilk::wave {
     namespace export read column crossing settle slope worst
 }
 
-# Read ngspice wrdata output written with wr_singlescale and wr_vecnames
-proc ::lulwilk::wave::read {path} {
+# Read ngspice wrdata output written with wr_singlescale and wr_vecnames.
+# The first column is the scale: time, or the swept source of a DC sweep.
+proc ::lulwilk::wave::read {path {scale time}} {
     if {![file readable $path]} {
         error "waveform file $path is missing"
     }
@@ -24,8 +25,8 @@ proc ::lulwilk::wave::read {path} {
         }
         if {$names eq {}} {
             set names $line
-            if {[lindex $names 0] ne "time"} {
-                error "$path:$number: the header must start with time, not '[lindex $names 0]'"
+            if {[lindex $names 0] ne $scale} {
+                error "$path:$number: the header must start with $scale, not '[lindex $names 0]'"
             }
             continue
         }
@@ -55,11 +56,11 @@ proc ::lulwilk::wave::read {path} {
         incr index
     }
 
-    # Reject time running backwards
+    # Reject a scale running backwards
     set previous -Inf
-    foreach time [dict get $wave column time] {
+    foreach time [dict get $wave column $scale] {
         if {$time < $previous} {
-            error "$path: time runs backwards at $time"
+            error "$path: $scale runs backwards at $time"
         }
         set previous $time
     }
