@@ -42,7 +42,7 @@ emit "[nmos XMREF IREF IREF VSS $unit_w $unit_l " m=$diode_units"] ; unit copies
 
 emit "* base, 148 units for 0.7 of nominal at code 0"
 emit [nmos XMBASE dbase IREF VSS $unit_w $unit_l " m=$base_units"]
-emit "[nmos XSBASE sum VDDA dbase 74 0.15] ; always on, same drop as a bit switch" ""
+emit "[nmos XSBASE sum VDDA dbase 74 0.5] ; always on, same drop as a bit switch" ""
 
 emit "* trim units, bit k holds 2^k separate instances"
 for {set k 0} {$k < 7} {incr k} {
@@ -52,11 +52,13 @@ for {set k 0} {$k < 7} {incr k} {
 }
 emit ""
 
-emit "* drain switches, width scaled with the bit"
+emit "* Bits switch the unit drains, not the gates, so every unit stays on the gate line and the"
+emit "* line settles the same way at every code. A switch sits in series with a saturated unit,"
+emit "* so its drop costs nothing. L=0.5 keeps the leakage of an open switch far below an LSB."
 for {set k 0} {$k < 7} {incr k} {
     set w [format %.3g [expr {0.5 * (1 << $k)}]]
     if {$w < 0.42} { set w 0.42 }
-    emit [nmos XS$k sum T$k d$k $w 0.15]
+    emit [nmos XS$k sum T$k d$k $w 0.5]
 }
 emit ""
 
@@ -76,7 +78,7 @@ XMC RAMP vb co VDDA sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2
 * cascode bias, wide swing
 XMBN vb IREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=6 ; 6 units, 0.28 uA
 XMBP vb vb bp VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 ; weak, leaves the source 0.2 V
-XMBS bp PD VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
+XMBS bp PD VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
 
 * ramp capacitor, 4 pF in four plates
 XCR1 RAMP VSS sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
@@ -89,12 +91,12 @@ XMR RAMP RST VRST VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 
 XMRP RAMP PD VRST VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
 
 * wake boost into the gate line
-XMWS bst PD VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMWF bst kick IREF VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; about 100 uA, ten times IREF
+XMWS bst PD VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; long, its leakage is the standby path
+XMWF bst kick IREF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 ; about 100 uA, ten times IREF
 
-* boost stop, trips when 16 units outrun the keeper
-XMSN kick IREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=16 ; 16 units
-XMKK kick kickb VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=13 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 ; 0.6 uA keeper
+* boost stop, trips when 32 units outrun the keeper, a third of the final current
+XMSN kick IREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=32 ; 32 units
+XMKK kick kickb VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 ; 0.5 uA keeper
 XMKN kick kickb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
 XMIP kickb kick VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
 XMIN kickb kick VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1

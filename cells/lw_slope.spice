@@ -7,30 +7,30 @@ XMPI pdb PD VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1
 XMNI pdb PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
 
 * bias input and tail, 2.5 uA
-XMB IB IB VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMT nb IB VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-XMTD nb nb VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMTL tail nb VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMB IB IB VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; takes IB_REF, 5 uA
+XMT nb IB VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; half of XMB
+XMTD nb nb VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; matches the tail
+XMTL tail nb VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; 2.5 uA, saturated at 0.09 V in weak inversion
 
 * input pair, weak inversion for tail headroom at 0.7 V
-XM1 mir fb tail VSS sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
-XM2 gate VREF tail VSS sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
-XM3 mir mir VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-XM4 gate mir VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+XM1 mir fb tail VSS sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 ; small, so the feedback node stays fast
+XM2 gate VREF tail VSS sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 ; same as XM1
+XM3 mir mir VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; mirror pole above 100 MHz
+XM4 gate mir VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; same as XM3
 
 * pass device and its copy
-XMP fb gate VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMC IREF gate VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMP fb gate VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; 10 uA, gm times R near 5
+XMC IREF gate VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; 1:1 copy
 
-* 70 kOhm in four segments
+* 70 kOhm in four segments, I_VR = VREF/R
 XR1 fb r1 VSS sky130_fd_pr__res_high_po W=1 L=53
 XR2 r1 r2 VSS sky130_fd_pr__res_high_po W=1 L=53
 XR3 r2 r3 VSS sky130_fd_pr__res_high_po W=1 L=53
 XR4 r3 VSS VSS sky130_fd_pr__res_high_po W=1 L=53
 
 * miller compensation with nulling resistor
-XCM gate cz sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-XRZ cz fb VSS sky130_fd_pr__res_high_po W=1 L=120
+XCM gate cz sky130_fd_pr__cap_mim_m3_1 W=10 L=10 ; 0.2 pF, unity gain near 17 MHz
+XRZ cz fb VSS sky130_fd_pr__res_high_po W=1 L=120 ; 40 kOhm, zero below the second pole
 
 * power-down clamps
 XMD1 IB pdb VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1

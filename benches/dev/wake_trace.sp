@@ -42,7 +42,7 @@ vsense_cmp vdda_load load_cmp 0
 xload_cmp ib_cmp ib_cmp load_cmp load_cmp sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
 
 .options method=gear
-.save v(pd) v(xramp.pdb) v(xramp.kickb) v(xramp.bst) v(iref) v(xramp.kick) v(xslope.gate) v(xslope.fb) v(xramp.sum) v(xramp.vb) i(vsense_iref) v(xslope.tail) i(vsense_sig) i(vsense_ramp) i(vsense_cmp) i(vsense_ref) i(vrst)
+.save i(vdda) v(pd) v(xramp.pdb) v(xramp.kickb) v(xramp.bst) v(iref) v(xramp.kick) v(xslope.gate) v(xslope.fb) v(xramp.sum) v(xramp.vb) i(vsense_iref) v(xslope.tail) i(vsense_sig) i(vsense_ramp) i(vsense_cmp) i(vsense_ref) i(vrst)
 
 .control
 tran 1n 6u 0 5n
@@ -65,9 +65,9 @@ if dead > 0
 end
 let wake = max(worst, 0) * 1e6
 echo "wake_us = $&wake"
-foreach tm 0.5u 1.001u 1.002u 1.005u 1.01u 1.02u 1.05u 1.1u 1.15u 1.2u 1.25u 1.3u 1.35u 1.4u 1.5u 1.6u 1.7u 1.8u 1.9u 2.0u 3u
+foreach tm 1.05u 1.1u 1.15u 1.2u 1.25u 1.3u 1.35u 1.4u 1.45u 1.5u 1.55u 1.6u 1.7u 2u 3u
   echo "at $tm"
-  foreach sig v(pd) v(xramp.pdb) v(xramp.kickb) v(xramp.bst) v(iref) v(xramp.kick) v(xslope.gate) v(xslope.fb) v(xramp.sum) i(vsense_iref) i(vrst) i(vsense_ref)
+  foreach sig i(vdda) v(xramp.kickb) v(iref) v(xramp.kick) v(xslope.gate) v(xslope.fb) v(xramp.sum) i(vsense_iref) i(vrst) i(vsense_ref)
     meas tran q find $sig at=$tm
   end
 end
