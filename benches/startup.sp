@@ -47,6 +47,7 @@ vsc4 vdda_c sc4 0
 xlc4 ref_c sc4 client5
 
 .save i(vsa1) i(vsa2) i(vsa3) i(vsa4) i(vsb1) i(vsb2) i(vsb3) i(vsb4) i(vsc1) i(vsc2) i(vsc3) i(vsc4)
+* Gear integration, because the trapezoidal rule rings on source currents at breakpoints
 .options method=gear
 
 .control

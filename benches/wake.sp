@@ -14,7 +14,8 @@ rref vref_src vref 1k
 vrst vrst_src 0 0.23
 rrst vrst_src vrst 1k
 
-* ramp held in reset, trim at mid code
+* Ramp held in reset at mid code. Its current is read in the VRST source, which takes
+* all of it while RST is high.
 vrst_ctl rst_src 0 {vdd}
 rrst_ctl rst_src rst 1k
 vtrim_high trim_high 0 {vdd}
@@ -40,6 +41,7 @@ xload_ramp ib_ramp ib_ramp load_ramp load_ramp sky130_fd_pr__pfet_01v8 W=4 L=1 a
 vsense_cmp vdda_load load_cmp 0
 xload_cmp ib_cmp ib_cmp load_cmp load_cmp sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
 
+* Gear integration, because the trapezoidal rule rings on source currents at breakpoints
 .options method=gear
 .save i(vsense_sig) i(vsense_ramp) i(vsense_cmp) i(vsense_ref) i(vrst)
 

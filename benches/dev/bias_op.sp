@@ -1,33 +1,31 @@
-lw_bias operating point
-vdd vdda 0 {vdd}
+lw_bias output currents
+
+* supplies, bias apart from its loads
+vdda vdda 0 {vdd}
+vdda_load vdda_load 0 {vdd}
 vpd pd 0 0
-xb vdda 0 pd ib_sig ib_ramp ib_cmp ib_ref lw_bias
-* client diodes
-vs1 vdda s1 0
-xl1 ib_sig ib_sig s1 s1 sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-vs2 vdda s2 0
-xl2 ib_ramp ib_ramp s2 s2 sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-vs3 vdda s3 0
-xl3 ib_cmp ib_cmp s3 s3 sky130_fd_pr__pfet_01v8 W=8 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-vs4 vdda s4 0
-xl4 ib_ref ib_ref s4 s4 sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+xbias vdda 0 pd ib_sig ib_ramp ib_cmp ib_ref lw_bias
+
+* client input diodes
+vsense_sig vdda_load load_sig 0
+xload_sig ib_sig ib_sig load_sig load_sig sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+vsense_ramp vdda_load load_ramp 0
+xload_ramp ib_ramp ib_ramp load_ramp load_ramp sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+vsense_cmp vdda_load load_cmp 0
+xload_cmp ib_cmp ib_cmp load_cmp load_cmp sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+vsense_ref vdda_load load_ref 0
+xload_ref ib_ref ib_ref load_ref load_ref sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+
+.options method=gear
 .control
-op
-let isig=i(vs1)*1e6
-let iramp=i(vs2)*1e6
-let icmp=i(vs3)*1e6
-let iref=i(vs4)*1e6
-let icore=-i(vdd)*1e6
-let vpn = v(xb.vp)-v(xb.vn)
-echo "isig = $&isig"
-echo "iramp = $&iramp"
-echo "icmp = $&icmp"
-echo "iref = $&iref"
-echo "icore = $&icore"
-echo "vp = $&v(xb.vp)"
-echo "vn = $&v(xb.vn)"
-echo "vpn = $&vpn"
-echo "vr = $&v(xb.vr)"
-echo "vsig = $&v(ib_sig)"
+* settle from power-down, then read each current
+tran 2n 3u 0 10n
+let last = length(time) - 1
+foreach probe vsense_sig vsense_ramp vsense_cmp vsense_ref
+  let current = i($probe)[last] * 1e6
+  echo "$probe = $&current"
+end
+let core = -i(vdda)[last] * 1e6
+echo "core_ua = $&core"
 .endc
 .end

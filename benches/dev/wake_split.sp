@@ -1,4 +1,4 @@
-lw_bias, lw_slope and lw_ramp wake from power-down
+wake time of each current
 
 * supplies
 vdda vdda 0 {vdd}
@@ -14,7 +14,8 @@ rref vref_src vref 1k
 vrst vrst_src 0 0.23
 rrst vrst_src vrst 1k
 
-* ramp held in reset, trim at mid code
+* Ramp held in reset at mid code. Its current is read in the VRST source, which takes
+* all of it while RST is high.
 vrst_ctl rst_src 0 {vdd}
 rrst_ctl rst_src rst 1k
 vtrim_high trim_high 0 {vdd}
@@ -29,8 +30,7 @@ rtrim5 t5 0 1k
 * chain under test
 xbias vdda 0 pd ib_sig ib_ramp ib_cmp ib_ref lw_bias
 vsense_ref ib_ref ib_ref_slope 0
-xslope vdda 0 pd ib_ref_slope vref iref_s lw_slope
-vsense_iref iref_s iref 0
+xslope vdda 0 pd ib_ref_slope vref iref lw_slope
 xramp vdda 0 pd iref t0 t1 t2 t3 t4 t5 t6 rst vrst ramp lw_ramp
 
 * client input diodes, stand-ins for the followers and the comparator
@@ -41,8 +41,9 @@ xload_ramp ib_ramp ib_ramp load_ramp load_ramp sky130_fd_pr__pfet_01v8 W=4 L=1 a
 vsense_cmp vdda_load load_cmp 0
 xload_cmp ib_cmp ib_cmp load_cmp load_cmp sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
 
+* Gear integration, because the trapezoidal rule rings on source currents at breakpoints
 .options method=gear
-.save i(vdda) v(pd) v(xramp.pdb) v(xramp.kickb) v(xramp.bst) v(iref) v(xramp.kick) v(xslope.gate) v(xslope.fb) v(xramp.sum) v(xramp.vb) i(vsense_iref) v(xslope.tail) i(vsense_sig) i(vsense_ramp) i(vsense_cmp) i(vsense_ref) i(vrst)
+.save i(vsense_sig) i(vsense_ramp) i(vsense_cmp) i(vsense_ref) i(vrst)
 
 .control
 tran 1n 6u 0 5n
@@ -55,7 +56,8 @@ foreach probe vsense_sig vsense_ramp vsense_cmp vsense_ref vrst
   let final = current[length(current)-1]
   let t = vecmax(time * (abs(current - final) gt 0.01*final)) - 1u
   let worst = max(worst, t)
-  echo "t_$probe = $&t"
+  let settle = t * 1e6
+  echo "$probe = $&settle"
   let dead = dead + (final lt 0.2u)
 end
 
@@ -65,11 +67,5 @@ if dead > 0
 end
 let wake = max(worst, 0) * 1e6
 echo "wake_us = $&wake"
-foreach tm 1.05u 1.1u 1.15u 1.2u 1.25u 1.3u 1.35u 1.4u 1.45u 1.5u 1.55u 1.6u 1.7u 2u 3u
-  echo "at $tm"
-  foreach sig i(vdda) v(xramp.kickb) v(iref) v(xramp.kick) v(xslope.gate) v(xslope.fb) v(xramp.sum) i(vsense_iref) i(vrst) i(vsense_ref)
-    meas tran q find $sig at=$tm
-  end
-end
 .endc
 .end
