@@ -76,8 +76,8 @@ XMO co sum VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=
 XMC RAMP vb co VDDA sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=2 ; cascode, same size as the source
 
 * cascode bias, wide swing
-XMBN vb IREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=6 ; 6 units, 0.28 uA
-XMBP vb vb bp VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 ; weak, leaves the source 0.2 V
+XMBN vb IREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=3 ; 3 units, 0.14 uA
+XMBP vb vb bp VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 ; weak, leaves the source 0.2 V
 XMBS bp PD VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
 
 * ramp capacitor, 4 pF in four plates

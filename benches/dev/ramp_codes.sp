@@ -28,7 +28,7 @@ xload_ramp ib_ramp ib_ramp vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=
 xload_cmp ib_cmp ib_cmp vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
 
 .options method=gear
-.save i(vrst) v(vdda)
+.save i(vrst) v(vdda) v(xramp.co) v(xramp.vb)
 
 .control
 * code 0
@@ -62,6 +62,10 @@ end
 tran 2n 2u 0 10n
 meas tran current avg i(vrst) from=1.8u to=2u
 set code127 = $&current
+let headroom = v(vdda)[length(time)-1] - v(xramp.co)[length(time)-1]
+echo "source_vds = $&headroom"
+let vbias = v(xramp.vb)[length(time)-1]
+echo "cascode_gate = $&vbias"
 
 * fractions of nominal and the step at the major carry
 let lsb = ($code127 - $code0)/127

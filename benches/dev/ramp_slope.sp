@@ -45,18 +45,18 @@ foreach code 0 64 127
     end
   end
   echo "running code $code"
-  tran 1n 11u 0 5n
+  tran 1n 12u 0 5n
   let supply = v(vdda)[0]
   set high = $&supply
 
-  * mean slope from 0.25 to 0.78 V
-  meas tran t_start when v(ramp)=0.25 cross=last
-  meas tran t_end when v(ramp)=0.78 cross=last
-  let slope = 0.53/(t_end - t_start)/1e6
+  * mean slope from 0.235 to 0.785 V
+  meas tran t_start when v(ramp)=0.235 cross=last
+  meas tran t_end when v(ramp)=0.785 cross=last
+  let slope = 0.55/(t_end - t_start)/1e6
   echo "slope_$code = $&slope"
 
   * local slope in 50 mV steps against the mean
-  foreach low 0.25 0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.73
+  foreach low 0.235 0.285 0.335 0.385 0.435 0.485 0.535 0.585 0.635 0.685 0.735
     let top = $low + 0.05
     meas tran t_low when v(ramp)=$low cross=last
     meas tran t_top when v(ramp)=$&top cross=last
