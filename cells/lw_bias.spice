@@ -15,7 +15,7 @@ XR1 vr VSS VSS sky130_fd_pr__res_high_po W=1 L=66 ; sets 4 uA
 
 * start-up injector, on while arm is low
 XMI1 si PD VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 ; long for low leakage in PD
-XMI2 vn arm si VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 ; kick of about 10 uA, little overshoot
+XMI2 vn arm si VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 ; weak kick, little overshoot
 
 * start-up latch, armed by power-up or PD and cleared by a core copy
 XMD arm vp VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; twice XMP2

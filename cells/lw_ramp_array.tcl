@@ -71,13 +71,13 @@ emit ""
 set text [join $lines "\n"]
 append text "\n" [string trimleft {
 * sum diode and 19:1 output
-XMS sum sum VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=38 ; 38 units against 2 sets 0.13 V/us at mid code
+XMS sum sum VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=38 ; 38 units against 2, 0.129 V/us at code 64 (dev_ramp_slope, tt)
 XMO co sum VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=2 ; 0.52 uA at mid code
 XMC RAMP vb co VDDA sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=2 ; cascode, same size as the source
 
 * cascode bias, wide swing
 XMBN vb IREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=3 ; 3 units, 0.14 uA
-XMBP vb vb bp VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 ; weak, leaves the source 0.2 V
+XMBP vb vb bp VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 ; weak, leaves the source 0.19 V at ss_cold (dev_ramp_codes)
 XMBS bp PD VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
 
 * ramp capacitor, 4 pF in four plates
@@ -87,16 +87,16 @@ XCR3 RAMP VSS sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
 XCR4 RAMP VSS sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
 
 * reset switch, and hold at VRST while asleep
-XMR RAMP RST VRST VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; 5 mV drop at 0.52 uA
+XMR RAMP RST VRST VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; L=0.5 keeps it tight when open
 XMRP RAMP PD VRST VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
 
 * wake boost into the gate line
 XMWS bst PD VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; long, its leakage is the standby path
-XMWF bst kick IREF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 ; about 100 uA, ten times IREF
+XMWF bst kick IREF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 ; sized for about ten times IREF
 
 * boost stop, trips when 32 units outrun the keeper, a third of the final current
 XMSN kick IREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=32 ; 32 units
-XMKK kick kickb VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 ; 0.5 uA keeper
+XMKK kick kickb VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 ; weak keeper
 XMKN kick kickb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
 XMIP kickb kick VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
 XMIN kickb kick VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1

@@ -27,5 +27,7 @@ foreach probe vsense_sig vsense_ramp vsense_cmp vsense_ref
 end
 let core = -i(vdda)[last] * 1e6
 echo "core_ua = $&core"
+let armed = v(xbias.arm)[last]
+echo "arm = $&armed"
 .endc
 .end
