@@ -24,6 +24,8 @@ if {[dict get $zero ovf] || [dict get $reference ovf]} {
 }
 
 puts "code = $code"
+puts [format "follower_margin_mv = %.1f" [expr {[dict get $model margin] * 1e3}]]
+puts [format "comp_delay_ns = %.2f" [expr {[lindex [::lulwilk::wave::worst [join [dict get $model delay]] max] 1] * 1e9}]]
 puts "cal_fail = [dict get $found cal_fail]"
 puts "zero_count = [dict get $zero count]"
 puts "ref_count = [dict get $reference count]"

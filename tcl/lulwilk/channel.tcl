@@ -11,6 +11,7 @@ namespace eval ::lulwilk::channel {
     variable resetLevel 0.23
     variable step 5n
     variable probes {v(xch.ramp) v(xch.vhold) v(xch.vf_sig) v(xch.vf_ramp) v(cmp)}
+    variable followerSources {xfsig xframp}
 }
 
 # Release time of the ramp: wake, then the hold cycles
@@ -22,7 +23,10 @@ proc ::lulwilk::channel::release_time {} {
 }
 
 # Common part of every channel deck
-proc ::lulwilk::channel::preamble {title} {
+proc ::lulwilk::channel::preamble {title {resetSource ""}} {
+    if {$resetSource eq ""} {
+        set resetSource $::lulwilk::channel::resetLevel
+    }
     variable root
     lassign [::lulwilk::spice::inputs] header netlist
     return [join [list \
@@ -40,7 +44,7 @@ proc ::lulwilk::channel::preamble {title} {
         "RZERO vzero_s vzero 1k" \
         "VREFS vref_s 0 $::lulwilk::channel::refLevel" \
         "RREF vref_s vref 1k" \
-        "VRSTS vrst_s 0 $::lulwilk::channel::resetLevel" \
+        "VRSTS vrst_s 0 $resetSource" \
         "RRST vrst_s vrst 200" \
         ""] \n]
 }
@@ -149,13 +153,23 @@ proc ::lulwilk::channel::count {name code select level} {
     return [::lulwilk::count::from_crossing [edge $wave $release] $release]
 }
 
-# Follower transfer curves: the held level and the reset level swept together
+# Follower transfer curves: the held level and the reset level ramped together.
+# A slow transient after the wake stands in for a DC sweep, whose start-up latches
+# make every point a gmin-stepping search.
 proc ::lulwilk::channel::follower_deck {dataPath} {
+    variable wake
+    variable followerSources
+    set vectors {v(xch.vhold) v(xch.vf_sig) v(xch.ramp) v(xch.vf_ramp)}
+    foreach follower $followerSources {
+        foreach parameter {vds vdsat} {
+            lappend vectors "@m.xch.$follower.xmc.msky130_fd_pr__pfet_01v8\[$parameter\]"
+        }
+    }
+    set sweep "PWL(0 0.22 [format %.1fn [expr {$wake * 1e9}]] 0.22 [format %.1fn [expr {($wake + 6e-6) * 1e9}]] 0.81)"
     return [join [list \
-        [preamble "follower transfer curves"] \
-        "VSIGS vsig_s 0 0.5" \
+        [preamble "follower transfer curves" $sweep] \
+        "VSIGS vsig_s 0 $sweep" \
         "RSIG vsig_s vsig 5k" \
-        "RSWEEP vsig_s vrst 200" \
         "VPD pd 0 0" \
         "VS_SIG s_sig 0 {vdd}" \
         "VS_ZERO s_zero 0 0" \
@@ -165,29 +179,56 @@ proc ::lulwilk::channel::follower_deck {dataPath} {
         [instance] \
         "" \
         ".control" \
-        "dc VSIGS 0.22 0.81 0.01" \
+        "save [join $vectors { }]" \
+        "tran 10n [format %.1fn [expr {($wake + 6e-6) * 1e9}]]" \
         "set wr_singlescale" \
         "set wr_vecnames" \
-        "wrdata $dataPath v(xch.vhold) v(xch.vf_sig) v(xch.ramp) v(xch.vf_ramp)" \
+        "wrdata $dataPath [join $vectors { }]" \
         ".endc" \
         ".end"] \n]
 }
 
-# Curves {in out} of both followers from 0.23 to 0.80 V
+# Curves {in out} of both followers from 0.23 to 0.80 V, and the least
+# saturation margin (|Vds| less Vdsat) of their current sources over the sweep
 proc ::lulwilk::channel::followers {} {
+    variable wake
+    variable followerSources
     lassign [::lulwilk::spice::inputs] header netlist folder
     set data [file join $folder followers.dat]
     file delete $data
     ::lulwilk::spice::run $folder followers [follower_deck $data]
-    set wave [::lulwilk::wave::read $data v-sweep]
+    set wave [::lulwilk::wave::read $data]
+    set times [::lulwilk::wave::column $wave time]
     set curves {}
     foreach {in out} {v(xch.vhold) v(xch.vf_sig) v(xch.ramp) v(xch.vf_ramp)} {
         set curve {}
-        foreach x [::lulwilk::wave::column $wave $in] y [::lulwilk::wave::column $wave $out] {
-            lappend curve [list $x $y]
+        set last -Inf
+        foreach time $times x [::lulwilk::wave::column $wave $in] y [::lulwilk::wave::column $wave $out] {
+            if {$time >= $wake + 50e-9 && $x > $last} {
+                lappend curve [list $x $y]
+                set last $x
+            }
         }
-        lappend curves [lsort -real -index 0 $curve]
+        if {[lindex $curve 0 0] > 0.23 || [lindex $curve end 0] < 0.80} {
+            error "the $in sweep covers [lindex $curve 0 0] to [lindex $curve end 0] V, not 0.23 to 0.80 V"
+        }
+        lappend curves $curve
     }
+
+    # Current sources' margin
+    set margins [dict create]
+    foreach follower $followerSources {
+        set vds [::lulwilk::wave::column $wave "@m.xch.$follower.xmc.msky130_fd_pr__pfet_01v8\[vds\]"]
+        set vdsat [::lulwilk::wave::column $wave "@m.xch.$follower.xmc.msky130_fd_pr__pfet_01v8\[vdsat\]"]
+        set least Inf
+        foreach time $times drain $vds saturation $vdsat {
+            if {$time >= $wake + 50e-9} {
+                set least [expr {min($least, abs($drain) - $saturation)}]
+            }
+        }
+        dict set margins $follower $least
+    }
+    lappend curves [::lulwilk::wave::worst $margins min]
     return $curves
 }
 
@@ -220,7 +261,8 @@ proc ::lulwilk::channel::characterise {} {
         lappend held [list $level $hold]
         puts [format "ramp%d: level %.3f V held %.5f V delay %.2f ns at %.3f V" $code $level $hold [expr {($edge - $cross) * 1e9}] $common]
     }
-    lassign [followers] fsig framp
+    lassign [followers] fsig framp margin
+    puts [format "follower current sources: least saturation margin %.1f mV (%s)" [expr {[lindex $margin 1] * 1e3}] [lindex $margin 0]]
 
     # Signal path from the input level through the hold step
     set path {}
@@ -231,7 +273,9 @@ proc ::lulwilk::channel::characterise {} {
         }
     }
     set path [extend $path $fsig]
-    return [::lulwilk::predict::model $ramps $release $path $framp [lsort -real -index 0 $delays]]
+    set model [::lulwilk::predict::model $ramps $release $path $framp [lsort -real -index 0 $delays]]
+    dict set model margin [lindex $margin 1]
+    return $model
 }
 
 # Extend the held-level curve beyond its points with the follower's own shape

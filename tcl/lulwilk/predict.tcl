@@ -62,14 +62,23 @@ proc ::lulwilk::predict::resample {times values start step count} {
 # Build a model from ramps at code 0 and each bit alone.
 # ramps: dict of code -> {times values}; release: the ramp's release time;
 # fsig, framp: follower curves {in out}; delay: comparator delay {common mode, seconds}
-proc ::lulwilk::predict::model {ramps release fsig framp delay {step 0.5e-9} {span 4.3e-6}} {
+proc ::lulwilk::predict::model {ramps release fsig framp delay {step 0.5e-9}} {
     variable bits
-    set count [expr {int(round($span / $step))}]
-    set samples {}
-    foreach code [list 0 {*}[lmap bit [lrange {0 1 2 3 4 5 6} 0 $bits-1] {expr {1 << $bit}}]] {
+    set codes [list 0 {*}[lmap bit [lrange {0 1 2 3 4 5 6} 0 $bits-1] {expr {1 << $bit}}]]
+    foreach code $codes {
         if {![dict exists $ramps $code]} {
             error "the ramp at code $code is missing"
         }
+    }
+
+    # Resample every ramp up to the end of the shortest
+    set end [tcl::mathfunc::min {*}[lmap code $codes {lindex [dict get $ramps $code] 0 end}]]
+    set count [expr {int(floor(($end - $release) / $step)) + 1}]
+    if {$count < 2} {
+        error "the ramps end before their release"
+    }
+    set samples {}
+    foreach code $codes {
         lassign [dict get $ramps $code] times values
         dict set samples $code [resample $times $values $release $step $count]
     }
@@ -136,4 +145,9 @@ proc ::lulwilk::predict::pair {model zeroLevel refLevel code} {
     set ref [::lulwilk::count::from_crossing [edge_time $model $code $refLevel] $release]
     return [dict create zero [dict get $zero count] zero_ovf [dict get $zero ovf] \
         ref [dict get $ref count] ref_ovf [dict get $ref ovf]]
+}
+
+# Predicted count of one held level at a code
+proc ::lulwilk::predict::count {model code level} {
+    return [::lulwilk::count::from_crossing [edge_time $model $code $level] [dict get $model release]]
 }
