@@ -1,0 +1,77 @@
+lulwilk input noise estimate
+
+* The figure is an estimate from .noise, because ngspice has no periodic noise
+* analysis. Every part is referred to the channel input (VSIG).
+
+* supplies, awake
+VDD VDDA 0 {vdd}
+VPD PD 0 0
+
+* stand-in for lw_bias, replaced in the channel benches
+IBH IBH 0 5u
+IBS IBS 0 5u
+IBR IBR 0 5u
+IBC IBC 0 10u
+
+* hold: signal gate on, 5 kOhm source, follower load
+VSH SRCH 0 dc 0.5 ac 1
+RSH SRCH SIGH 5k
+VZH SRCZ 0 0.25
+RZH SRCZ ZEROH 5k
+VRH SRCR 0 0.70
+RRH SRCR REFH 5k
+VSEL SEL 0 {vdd}
+XSH VDDA 0 SIGH ZEROH REFH SEL 0 0 HOLDH lw_sample
+XFH VDDA 0 PD IBH HOLDH FH lw_follower
+
+* readout: both followers at one level, comparator at its trip point
+VINS INS 0 dc 0.5 ac 1
+VINR INR 0 dc 0.5
+XFS VDDA 0 PD IBS INS FS lw_follower
+XFR VDDA 0 PD IBR INR FR lw_follower
+XC VDDA 0 PD IBC FR FS CMP lw_comp
+XCB CMP 0 0 VDDA VDDA CMPB sky130_fd_sc_hd__buf_2
+
+.options klu=0
+.control
+option sparse
+
+* readout chain at the preamp output, 1 kHz to 10 GHz
+* The preamp poles bound the band here, as they do for the decision, so the
+* followers' noise is counted only where the comparator sees it.
+noise v(xc.o2p,xc.o2n) VINS dec 20 1k 10g 1
+setplot noise1
+let gain = onoise_spectrum[0]/inoise_spectrum[0]
+setplot noise2
+let gain = noise1.gain
+let fsig2 = 0
+let framp2 = 0
+foreach dev xmf.msky130_fd_pr__pfet_01v8 xmc.msky130_fd_pr__pfet_01v8 xmb.msky130_fd_pr__pfet_01v8 xms.msky130_fd_pr__pfet_01v8 xmd.msky130_fd_pr__nfet_01v8 xpi1.msky130_fd_pr__pfet_01v8 xpi0.msky130_fd_pr__nfet_01v8
+  let fsig2 = fsig2 + onoise_total.m.xfs.$dev^2
+  let framp2 = framp2 + onoise_total.m.xfr.$dev^2
+end
+let comp2 = onoise_total^2 - fsig2 - framp2
+let noise_fsig_mv = 1000*sqrt(fsig2)/gain
+let noise_framp_mv = 1000*sqrt(framp2)/gain
+let noise_comp_mv = 1000*sqrt(comp2)/gain
+let readout_mv = 1000*onoise_total/gain
+set fsig = "$&noise_fsig_mv"
+set framp = "$&noise_framp_mv"
+set comp = "$&noise_comp_mv"
+set readout = "$&readout_mv"
+set gain = "$&gain"
+
+* held level, 1 kHz to 100 GHz
+* The whole tracking band is sampled onto C_H, which gives kT/C.
+noise v(HOLDH) VSH dec 20 1k 100g 1
+let noise_hold_mv = 1000*onoise_total
+let noise_mv = sqrt(noise_hold_mv^2 + $readout^2)
+
+echo "readout gain $gain"
+echo "noise_hold_mv = $&noise_hold_mv"
+echo "noise_fsig_mv = $fsig"
+echo "noise_framp_mv = $framp"
+echo "noise_comp_mv = $comp"
+echo "noise_mv = $&noise_mv"
+.endc
+.end
