@@ -7,11 +7,8 @@ lulwilk input noise estimate
 VDD VDDA 0 {vdd}
 VPD PD 0 0
 
-* stand-in for lw_bias, replaced in the channel benches
-IBH IBH 0 5u
-IBS IBS 0 5u
-IBR IBR 0 5u
-IBC IBC 0 10u
+* bias; its slope output feeds the hold stage's follower, a load only
+XBIAS VDDA 0 PD IBS IBR IBC IBH lw_bias
 
 * hold: signal gate on, 5 kOhm source, follower load
 VSH SRCH 0 dc 0.5 ac 1

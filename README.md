@@ -1,0 +1,102 @@
+# lulwilk
+
+lulwilk is the per-channel Wilkinson digitizer of a Cherenkov-camera readout ASIC on SKY130. A
+held sample is read by a PMOS source follower and compared with a linear ramp, which a replica
+follower reads so that both comparator inputs carry the same level shift. A 10-bit Gray counter
+at 250 MHz is latched when the comparator fires, which gives 0.5 mV a count over a 0.49 V span
+in 4.1 us. The ramp slope is set by VREF across a poly resistor and trimmed by a 7-bit array, so
+that the 0.70 V reference lands 900 counts above the 0.25 V zero level. Every result is reported
+less the zero count, and every analog block sleeps between triggers.
+
+```
+ VSIG ─5k─┐ lw_sample                 lw_follower (signal)
+ VZERO ───┼─[TG mux]──┬─ VHOLD ─────[PMOS SF]──── vf_sig ───┐  lw_comp
+ VREF ────┘           │                                     ├─[preamp]─[inverters]─ CMP ─┐
+                    C_H 1 pF               lw_follower (replica)                          │
+ VREF ─[lw_slope: OTA + res_high_po]─ IREF ─┐   ┌─ RAMP ─[PMOS SF]─ vf_ramp ─┘            │
+                                            ▼   │                                         ▼
+ lw_bias (beta multiplier,          lw_ramp: 7-bit trim array, 19:1 cascoded       lw_ctrl (SystemVerilog)
+   start-up, PD) ─ IB_* to          PMOS source, C_R 4 pF, reset to VRST           Gray counter, latch, wake,
+   every block                                                                     zero subtraction
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Getting started
+
+You need the sign-off command `signoff`, ngspice 45 with its d_cosim code model and the ivlng
+shim, Icarus Verilog 13, Tcl 8.6 with tcllib, and the sky130A PDK under `$PDK_ROOT`. `signoff` is
+the project's sign-off: only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means
+that every failure is on the open list in signoff/pending.
+
+```
+make convert   # one whole-channel conversion at the typical corner
+make check     # the tests, then signoff run on each configuration in signoff/
+```
+
+`make convert` characterises the blocks at tt, searches the trim code on the prediction, converts
+the zero level, then lets the channel wake from sleep and convert 0.49 V above zero with the
+controller co-simulated. It prints the trim code, ZERO, the result and its error in LSB.
+
+## Operation
+
+A conversion starts asleep. The trigger wakes every block, and the selected input is placed on
+C_H while the ramp is held at VRST. After 375 cycles (1.5 us) the mux opens, and two cycles later
+the ramp is released. Counting starts 23 cycles after release, so the zero level lands near
+count 20. The comparator's rising edge latches the Gray word, which is read through a two-flop
+synchroniser. raw is the binary count, result is raw less ZERO (floored at 0), and OVF is set
+when no edge comes within 1024 cycles. An edge that is already there when counting starts reads
+0 without OVF. The channel then returns to sleep.
+
+The trim code and ZERO are written through the register port. The power-up search that finds
+them is not built in the controller yet (see signoff/pending). The benches run the same search in
+Tcl on counts predicted from block simulations at the bench's corner, then convert on
+transistors at the code that it keeps.
+
+### Channel ports (lw_channel)
+
+| Port | Dir | Meaning |
+|---|---|---|
+| VDDA, VDDD, VSS | supply | analog and digital supplies, both at the corner's vdd |
+| VSIG, VZERO, VREF | in | signal, zero level (0.25 V) and calibration reference (0.70 V) |
+| VRST | in | ramp reset level (0.23 V) |
+| PD | in | power-down, high asleep |
+| S_SIG, S_ZERO, S_REF | in | mux selects |
+| RAMP_RST | in | ramp reset, high holds the ramp at VRST |
+| T0..T6 | in | trim code, T0 the LSB |
+| CMP | out | comparator, returned through a kit buffer on VDDD |
+
+Every control input is buffered by a sky130_fd_sc_hd__buf_2 on VDDD inside lw_channel.
+
+### Controller ports (lw_ctrl)
+
+| Port | Dir | Meaning |
+|---|---|---|
+| clk, rst_n | in | 250 MHz counter clock, asynchronous reset |
+| trig | in | start a conversion |
+| sel[1:0] | in | input to convert: 0 or 3 signal, 1 zero level, 2 reference |
+| cal_req | in | request calibration (the search is not built yet) |
+| cmp | in | comparator, asynchronous |
+| wr_trim, trim_in[6:0] | in | load the trim code |
+| wr_zero, zero_in[9:0] | in | load ZERO |
+| pd, s_sig, s_zero, s_ref, ramp_rst, trim[6:0] | out | analog controls |
+| result[9:0], raw[9:0], zero[9:0] | out | zero-subtracted result, raw count, ZERO |
+| done, busy, ovf | out | conversion finished (held until the next), running, no edge |
+| cal_done, cal_fail | out | calibration status (held low until the search is built) |
+| missed | out | a trigger, cal_req edge or register write came while busy |
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| cells/ | one SPICE subcircuit a block, and lw_channel, the top |
+| rtl/ | the controller, its Gray counter and the d_cosim wrapper |
+| benches/ | ngspice decks and Tcl command benches that signoff runs; benches/dev/ holds design benches |
+| tcl/lulwilk/ | the measurement package: waveforms, counts, the trim search, prediction, channel runs |
+| tests/ | tcltest suite with its cases, and the controller's testbench in tests/logic/ |
+| signoff/ | the configuration, the locked limits and the open items |
+| doc/ | design review, design failures, performance notes |
+
+Design benches run with `signoff sim benches/dev/dev.toml BENCH --corner tt`.
