@@ -101,13 +101,13 @@ meas tran iframp avg i(VMFRAMP) from=102n to=5810n
 meas tran icomp avg i(VMCOMP) from=102n to=5810n
 meas tran done_at when v(done)=0.5 rise=1
 let power = -idd * supply * 1e3
-let bias = -ibias * 1e6
-let slope = -islope * 1e6
-let sample = -isample * 1e6
-let fsig = -ifsig * 1e6
-let ramp = -iramp * 1e6
-let framp = -iframp * 1e6
-let comp = -icomp * 1e6
+let bias = ibias * 1e6
+let slope = islope * 1e6
+let sample = isample * 1e6
+let fsig = ifsig * 1e6
+let ramp = iramp * 1e6
+let framp = iframp * 1e6
+let comp = icomp * 1e6
 let done_us = done_at * 1e6
 echo "power_mw = $&power"
 echo "bias_ua = $&bias"
