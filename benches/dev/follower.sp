@@ -20,12 +20,20 @@ XFR VDDF 0 PD IBR IN FR lw_follower
 XC VDDC 0 PD IBC FR FS CMP lw_comp
 XB CMP 0 0 VDDD VDDD CMPB sky130_fd_sc_hd__buf_2
 
+* one follower waking at 100 ns with its stand-in bias, comparator load
+VWAKE WAKEPD 0 PWL(0 {vdd} 100n {vdd} 100.1n 0)
+IBW IBW 0 PWL(0 0 100n 0 100.1n 5u)
+IBWC IBWC 0 PWL(0 0 100n 0 100.1n 10u)
+VINW INW 0 0.74
+XFW VDDF 0 WAKEPD IBW INW FW lw_follower
+XCW VDDC 0 WAKEPD IBWC FW FW CMPW lw_comp
+
 * one follower asleep, IB open as lw_bias leaves it in PD
 VINP INPD 0 0.5
 XFP VDDP 0 OFF IBP INPD FP lw_follower
 
 .control
-save v(FS) v(FR) v(VDDF) i(VDDF) i(VDDP)
+save v(FS) v(FR) v(FW) v(VDDF) i(VDDF) i(VDDP)
 
 * transfer from 0.23 to 0.80 V
 dc VIN 0.23 0.80 0.005
@@ -61,10 +69,15 @@ echo "sat_margin_mv = $&sat_margin_mv"
 echo "source_ua = $&source_ua"
 echo "supply_ua = $&supply_ua"
 
-* standby from a transient
-tran 1n 2u
+* standby from a transient, and wake to 0.5 mV
+tran 1n 3u
 meas tran pd_current avg i(VDDP) from=1u to=2u
 let standby = -1e9*pd_current
 echo "standby_pd_na = $&standby"
+meas tran woken find v(FW) at=2.95u
+let band_lo = woken - 0.0005
+meas tran wake_end when v(FW)=band_lo cross=last
+let wake_us = 1e6*(wake_end - 100n)
+echo "wake_us = $&wake_us"
 .endc
 .end
