@@ -4,31 +4,23 @@
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
 package require lulwilk
 
-# Characterise the blocks and search on the prediction
-set model [::lulwilk::channel::characterise]
-set found [::lulwilk::count::search [list ::lulwilk::predict::pair $model 0.25 0.70]]
-set code [dict get $found code]
-puts "search kept code $code (tried [dict get $found tried])"
+set calibration [::lulwilk::channel::calibrate]
+set code [dict get $calibration code]
 
 # Convert zero and reference on transistors at that code
 set zero [::lulwilk::channel::count zero $code s_zero 0.25]
 set reference [::lulwilk::channel::count reference $code s_ref 0.25]
+set error [::lulwilk::count::gain_error [dict get $zero count] [dict get $reference count]]
 foreach {name pair} [list zero $zero reference $reference] {
     if {[dict get $pair ovf]} {
-        puts "the $name conversion overflowed"
+        puts "the $name conversion overflowed, so the gain error is taken as 100 %"
+        set error 100.0
     }
 }
-set error [::lulwilk::count::gain_error [dict get $zero count] [dict get $reference count]]
-if {[dict get $zero ovf] || [dict get $reference ovf]} {
-    set error 100.0
-}
 
-puts "code = $code"
-puts [format "follower_margin_mv = %.1f" [expr {[dict get $model margin] * 1e3}]]
-puts [format "comp_delay_ns = %.2f" [expr {[lindex [::lulwilk::wave::worst [join [dict get $model delay]] max] 1] * 1e9}]]
-puts "cal_fail = [dict get $found cal_fail]"
+::lulwilk::channel::report $calibration
 puts "zero_count = [dict get $zero count]"
 puts "ref_count = [dict get $reference count]"
-puts "predicted_zero = [dict get $found zero]"
-puts "predicted_ref = [dict get $found ref]"
+puts "predicted_zero = [dict get $calibration zero]"
+puts "predicted_ref = [dict get $calibration ref]"
 puts [format "gain_error_pct = %.4f" [expr {abs($error)}]]

@@ -410,3 +410,33 @@ proc ::lulwilk::channel::cosim {name code zeroWord select level {trigger 100e-9}
     puts "$name: raw $raw result $result ovf [dict get $values ovf_flag] ([lindex $cpu 1] s of analysis)"
     return [dict create raw $raw result $result ovf [expr {[dict get $values ovf_flag] > 0.5}]]
 }
+
+# Characterise the blocks, then search the trim code on the prediction
+proc ::lulwilk::channel::calibrate {} {
+    variable zeroLevel
+    variable refLevel
+    set model [characterise]
+    set found [::lulwilk::count::search [list ::lulwilk::predict::pair $model $zeroLevel $refLevel]]
+    puts "search kept code [dict get $found code] (tried [dict get $found tried])"
+    return [dict merge $found [dict create model $model]]
+}
+
+# ZERO: the raw count of a whole-channel zero conversion at a code
+proc ::lulwilk::channel::zero_word {code} {
+    variable zeroLevel
+    set zero [cosim zero $code 0 1 $zeroLevel]
+    if {[dict get $zero ovf]} {
+        error "the zero conversion at code $code overflowed"
+    }
+    return [dict get $zero raw]
+}
+
+# Figures every command bench prints about its characterisation
+proc ::lulwilk::channel::report {calibration} {
+    set model [dict get $calibration model]
+    set delays [join [dict get $model delay]]
+    puts "code = [dict get $calibration code]"
+    puts "cal_fail = [dict get $calibration cal_fail]"
+    puts [format "follower_margin_mv = %.1f" [expr {[dict get $model margin] * 1e3}]]
+    puts [format "comp_delay_ns = %.2f" [expr {[lindex [::lulwilk::wave::worst $delays max] 1] * 1e9}]]
+}
