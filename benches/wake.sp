@@ -1,8 +1,7 @@
-lw_bias, lw_slope and lw_ramp wake from power-down
+lulwilk wake from power-down
 
 * supplies
 vdda vdda 0 {vdd}
-vdda_load vdda_load 0 {vdd}
 
 * PD falls at 1 us with a 100 ps edge through the buffer's output resistance
 vpd pd_src 0 pwl(0 {vdd} 1u {vdd} 1.0001u 0)
@@ -33,13 +32,18 @@ vsense_ref ib_ref ib_ref_slope 0
 xslope vdda 0 pd ib_ref_slope vref iref lw_slope
 xramp vdda 0 pd iref t0 t1 t2 t3 t4 t5 t6 rst vrst ramp lw_ramp
 
-* client input diodes, stand-ins for the followers and the comparator
-vsense_sig vdda_load load_sig 0
-xload_sig ib_sig ib_sig load_sig load_sig sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-vsense_ramp vdda_load load_ramp 0
-xload_ramp ib_ramp ib_ramp load_ramp load_ramp sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-vsense_cmp vdda_load load_cmp 0
-xload_cmp ib_cmp ib_cmp load_cmp load_cmp sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+* clients, each on a meter at its bias pin
+vsense_sig ib_sig_c ib_sig 0
+xfsig vdda 0 pd ib_sig_c vin vf_sig lw_follower
+vsense_ramp ib_ramp_c ib_ramp 0
+xframp vdda 0 pd ib_ramp_c ramp vf_ramp lw_follower
+vsense_cmp ib_cmp_c ib_cmp 0
+xcomp vdda 0 pd ib_cmp_c vf_ramp vf_sig cmp lw_comp
+xcmp_load cmp 0 0 vdda vdda cmp_out sky130_fd_sc_hd__buf_2
+
+* held level for the signal follower
+vin vin_src 0 0.5
+rin vin_src vin 5k
 
 * Gear integration, because the trapezoidal rule rings on source currents at breakpoints
 .options method=gear
