@@ -7,8 +7,12 @@ set out [file join [file dirname [info script]] lw_ramp.spice]
 set unit_w 1
 set unit_l 4
 set base_units 148
-set diode_units 212
+set diode_units 210
 set dummies 16
+set pmos_w 1
+set pmos_l 20
+set sum_units 38
+set out_units 2
 
 proc nmos {name d g s w l {extra ""}} {
     set a [format %.3g [expr {$w * 0.29}]]
@@ -37,11 +41,18 @@ emit "* power-down inverter"
 emit [pmos XMPI pdb PD VDDA 0.42 0.15]
 emit [nmos XMNI pdb PD VSS 0.42 0.15] ""
 
-emit "* reference diode, 212 units so that mid code matches IREF"
-emit "[nmos XMREF IREF IREF VSS $unit_w $unit_l " m=$diode_units"] ; unit copies, so narrow-width effects cancel" ""
+# Diode and base are separate unit instances, not m copies, because m copies share one
+# mismatch draw and a single draw on the base alone moved the slope by 4 %.
+emit "* reference diode, 210 units, 0.129 V/us at code 64 (dev_ramp_slope, tt)"
+for {set i 0} {$i < $diode_units} {incr i} {
+    emit [nmos XMREF$i IREF IREF VSS $unit_w $unit_l]
+}
+emit ""
 
 emit "* base, 148 units for 0.7 of nominal at code 0"
-emit [nmos XMBASE dbase IREF VSS $unit_w $unit_l " m=$base_units"]
+for {set i 0} {$i < $base_units} {incr i} {
+    emit [nmos XMBASE$i dbase IREF VSS $unit_w $unit_l]
+}
 emit "[nmos XSBASE sum VDDA dbase 74 0.5] ; always on, same drop as a bit switch" ""
 
 emit "* trim units, bit k holds 2^k separate instances"
@@ -68,16 +79,22 @@ for {set i 0} {$i < $dummies} {incr i} {
 }
 emit ""
 
+# The 19:1 mirror sets the slope directly, so its units are long, in strong inversion and
+# separate instances. 1x20 units gave 0.7 % each at 0.26 uA (dev units spread, tt).
+emit "* sum diode and 19:1 output"
+for {set i 0} {$i < $sum_units} {incr i} {
+    emit [pmos XMS$i sum sum VDDA $pmos_w $pmos_l]
+}
+for {set i 0} {$i < $out_units} {incr i} {
+    emit [pmos XMO$i co sum VDDA $pmos_w $pmos_l]
+}
+emit "[pmos XMC RAMP vb co 10 0.5] ; cascode, wide so it needs little of the headroom" ""
+
 set text [join $lines "\n"]
 append text "\n" [string trimleft {
-* sum diode and 19:1 output
-XMS sum sum VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=38 ; 38 units against 2, 0.129 V/us at code 64 (dev_ramp_slope, tt)
-XMO co sum VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=2 ; 0.52 uA at mid code
-XMC RAMP vb co VDDA sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=2 ; cascode, same size as the source
-
 * cascode bias, wide swing
-XMBN vb IREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=3 ; 3 units, 0.14 uA
-XMBP vb vb bp VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 ; weak, leaves the source 0.19 V at ss_cold (dev_ramp_codes)
+XMBN vb IREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=8 ; 8 units, 0.37 uA, leaves the source 0.39 V at ss_cold (dev_ramp_codes)
+XMBP vb vb bp VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 ; weak
 XMBS bp PD VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
 
 * ramp capacitor, 4 pF in four plates
