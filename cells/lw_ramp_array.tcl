@@ -80,7 +80,7 @@ for {set i 0} {$i < $dummies} {incr i} {
 emit ""
 
 # The 19:1 mirror sets the slope directly, so its units are long, in strong inversion and
-# separate instances. 1x20 units gave 0.7 % each at 0.26 uA (dev units spread, tt).
+# separate instances (ramp_gain sigma 0.61 % over 30 samples, dev_slope_mismatch, tt).
 emit "* sum diode and 19:1 output"
 for {set i 0} {$i < $sum_units} {incr i} {
     emit [pmos XMS$i sum sum VDDA $pmos_w $pmos_l]
@@ -110,6 +110,11 @@ XMRP RAMP PD VRST VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.
 * wake boost into the gate line
 XMWS bst PD VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; long, its leakage is the standby path
 XMWF bst kick IREF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 ; sized for about ten times IREF
+
+* The sum line holds 4 pF of long PMOS units and swings 1.4 V at wake, which its own
+* 10 uA took 0.5 us (wake, ss_cold), so it is pulled down while the gate line boost runs.
+XMWP sum kick sbst VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 ; about 70 uA
+XMWQ sbst pdb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 ; open in standby, where kick is high
 
 * boost stop, trips when 32 units outrun the keeper, a third of the final current
 XMSN kick IREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=32 ; 32 units

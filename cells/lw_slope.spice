@@ -19,8 +19,8 @@ XM3 mir mir VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps
 XM4 gate mir VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; same as XM3
 
 * pass device and its copy
-XMP fb gate VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; 10 uA, L=2 to match the copy
-XMC IREF gate VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; 1:1 copy
+XMP fb gate VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 ; 10 uA, copy ratio sigma 0.71 % (dev_slope_mismatch, tt)
+XMC IREF gate VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 ; 1:1 copy
 
 * 70 kOhm in four segments, I_VR = VREF/R
 XR1 fb r1 VSS sky130_fd_pr__res_high_po W=1 L=53
@@ -29,7 +29,7 @@ XR3 r2 r3 VSS sky130_fd_pr__res_high_po W=1 L=53
 XR4 r3 VSS VSS sky130_fd_pr__res_high_po W=1 L=53
 
 * miller compensation with nulling resistor
-XCM gate cz sky130_fd_pr__cap_mim_m3_1 W=10 L=10 ; 0.2 pF, unity gain at 16.5 MHz (stability, tt)
+XCM gate cz sky130_fd_pr__cap_mim_m3_1 W=14 L=14 ; 0.4 pF, 69 deg at ff_hot (stability)
 XRZ cz fb VSS sky130_fd_pr__res_high_po W=1 L=120 ; 40 kOhm, zero below the second pole
 
 * power-down clamps
