@@ -90,8 +90,12 @@ that covers it. A covering row that is not built yet is named by its key in sign
      - A channel whose mirrors and OTA offset add 4 % to the ramp current needs a code below
        0 at ff_cold (and above 127 at ss_hot). Mismatch was only simulated at tt.
      - serious
-     - See the trim bench results in doc/performance.rst.
-     - Row gain_error_mismatch_corners (8 samples at ss_hot and ff_cold).
+     - A budget of σ ≤ 0.8 % for the total slope mismatch (ramp mirrors, the copy of I_VR,
+       the OTA's offset, the resistor). Every unit of lw_ramp is a separate instance and the
+       output mirror runs in strong inversion, which brought σ from 16.1 % to 1.09 %, still
+       over the budget (slope_mismatch in signoff/pending).
+     - Row gain_error_mismatch_ends (8 samples at ss_hot and ff_cold, project's own);
+       benches/dev/slope_mismatch.sp splits σ by cause.
    * - R2-2
      - At code 64 at ff_cold a −6.6 mV offset puts the zero edge before counting starts. With
        the latch cleared through the pedestal the edge is lost, OVF is set and the search

@@ -39,14 +39,35 @@ Trim search at the end of the range with mismatch
 -------------------------------------------------
 
 At ff_cold, 3 of 8 fixed-seed mismatch samples of the trim bench needed a code below 0, so the
-search kept code 0, set CAL_FAIL and left gain errors of 8 to 20 %. At ss_hot, 2 of 8 samples
-kept code 127, still within the row. The ramp current's mismatch was several percent, against a
-margin of 2.5 % at each end of the trim. The main cause was the 38:2 PMOS output mirror of 1 um²
-units in weak inversion, which carries the 0.52 uA ramp current.
+search kept code 0, set CAL_FAIL and left gain errors of 8 to 20 %. The ramp current's mismatch
+at code 64 was 16.1 % (σ over 30 samples at tt, benches/dev/slope_mismatch.sp), against a
+margin of 2.5 % at each end of the trim. The cause was that devices written as m copies share
+one mismatch draw in the kit's model, so the 212-unit reference diode, the 148-unit base, the
+38-unit sum diode and the 2-unit output of 1 µm² PMOS in weak inversion each moved as one
+device. The fix made every unit of lw_ramp a separate instance and moved the 19:1 output mirror
+to separate 1 × 20 µm units in strong inversion, with a wider cascode. That left 0.61 % in the
+ramp mirrors, 0.71 % in lw_slope's PMOS copy of the pass device, 0.34 % from the OTA's offset and
+0.18 % from the resistor, 1.09 % in all, against a budget of 0.8 %. All 8 samples at ff_cold then
+kept a code in range, with gain errors of at most 0.67 %.
+
+Wake-up after the larger ramp mirror
+------------------------------------
+
+The larger sum line of the new output mirror slewed 1.4 V on its own 10 µA, which took the
+wake-up at ss_cold to 1.08 µs. A pull-down on the sum line, gated by the wake boost's kick and
+by PD, brought it back to 0.55 µs. Larger copies of lw_slope's pass device were tried to cut its
+0.71 %: at 16 × 8 µm the phase margin fell to 45° at ff_hot and the wake-up rose to 1.29 µs, and
+at 12 × 6 µm with 0.6 pF of Miller capacitance the wake-up at ss_cold reached 1.39 µs. The 8 × 4 µm
+copy with 0.4 pF was kept, which leaves the wake-up at 0.96 µs at ss_cold, inside the row but
+past the 0.8 µs stretch.
 
 Signal path offset above its budget
 -----------------------------------
 
-The same samples put the zero conversion between counts 4 and 48 (σ of 12 to 14 counts, about
-6 to 7 mV), against a budget of σ ≤ 2.2 mV and a window of [1, 43]. Count 48 would leave the top
-of the span past count 1021.
+The trim bench's mismatch samples put the zero conversion between counts 4 and 48 (σ of 12 to 14
+counts, about 6 to 7 mV), against a budget of σ ≤ 2.2 mV and a window of [1, 43]. Count 48 would
+leave the top of the span past count 1021. The followers' current-source mirrors dominated,
+because they run near threshold to keep 0.11 V of headroom at ss_cold. Four times the mirror
+area brought the path to about 3.3 mV (30 seeds at tt with ideal bias currents, follower and
+comparator design benches). A mirror large enough for 2.2 mV would put about 20 pF on the bias
+line and miss the wake-up, so the budget stays open.

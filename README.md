@@ -22,7 +22,37 @@ less the zero count, and every analog block sleeps between triggers.
 
 ## Results
 
-RESULTS_TABLE
+The table is `spec/table.md` of `signoff run signoff/lulwilk.toml` on the commit that adds it
+(20 December 2026, verdict SIGNOFF OPEN), with a column for the source of each figure. Every
+block was simulated from its schematic netlist on transistors; nothing is drawn yet. Worst is the
+worst value over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot (and the mismatch samples,
+where a row has them). The open rows and their reasons are in signoff/pending.
+
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| Wake-up to 1 % of final | ≤ 1.5 us | 0.959 us | ss_cold | transistors, schematic | met |
+| Wake-up, stretch | ≤ 0.8 us | 0.959 us | ss_cold | transistors, schematic | missed (stretch) |
+| Ramp gain error after the search | ≤ 0.75 % | 0.333 % | ss_hot | transistors, schematic | met |
+| Ramp gain error, 8 mismatch samples at tt | ≤ 0.75 % | 0.333 % | tt sample 5 | transistors, schematic | met |
+| Ramp gain error, 8 mismatch samples at ss_hot and ff_cold (project's own row) | ≤ 0.75 % | 0.556 % | ss_hot sample 2 | transistors, schematic | met |
+| Conversion of 0.05 V above zero | ≤ 6 LSB | 1 LSB | ff_hot | transistors, schematic | met |
+| Conversion of 0.25 V above zero | ≤ 6 LSB | 1 LSB | ss_cold | transistors, schematic | met |
+| Conversion of 0.45 V above zero | ≤ 6 LSB | 3 LSB | ss_hot | transistors, schematic | met |
+| INL over the 0.49 V span | ≤ 1.5 LSB | | | model, not built | open |
+| INL, stretch | ≤ 0.75 LSB | | | model, not built | not measured (stretch) |
+| Input-referred noise, estimate from .noise | ≤ 0.35 mV | 0.208 mV | ff_hot | transistors, schematic | met |
+| Active power of the analog blocks, tt | ≤ 0.6 mW | 0.225 mW | tt | transistors, schematic | met |
+| Standby current, PD high, ff_hot | ≤ 2 uA | 0.150 uA | ff_hot | transistors, schematic | met |
+| Prediction against transistors at 0.25 V above zero | ≤ 2 LSB | 2 LSB | ss_cold | Tcl prediction from block runs against transistors | met |
+| Wake from standby and convert 0.49 V above zero, tt | ≤ 6 LSB | 1 LSB | tt | transistors, schematic | met |
+| Wake from standby and convert 0.49 V above zero | ≤ 6 LSB | 3 LSB | ss_hot | transistors, schematic | met |
+| Phase margin of the slope reference loop | ≥ 60° | 68.9° | ff_hot | transistors, schematic | met |
+| Bias start-up from zero current | ≤ 5 us | 0.141 us | ss_hot | transistors, schematic | met |
+| Controller bench failures, reset unknowns | 0 | | | logic bench, not built | open |
+| Controller flow: violations, setup and hold slack | 0, ≥ 0 ns | | | flow, not run | open |
+
+The prediction row stands for the model's agreement row until the model is built: it compares
+the code that the Tcl prediction from block simulations gives with the transistor code.
 
 ## Getting started
 
