@@ -22,8 +22,8 @@ less the zero count, and every analog block sleeps between triggers.
 
 ## Results
 
-The table is `spec/table.md` of `signoff run signoff/lulwilk.toml` on the commit that adds it
-(20 December 2026, verdict SIGNOFF OPEN), with a column for the source of each figure. Every
+The table is `spec/table.md` of `signoff run signoff/lulwilk.toml` on the circuits of commit
+ebc454e (20 December 2026, verdict SIGNOFF OPEN), with a column for the source of each figure. Every
 block was simulated from its schematic netlist on transistors; nothing is drawn yet. Worst is the
 worst value over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot (and the mismatch samples,
 where a row has them). The open rows and their reasons are in signoff/pending.
@@ -57,7 +57,9 @@ the code that the Tcl prediction from block simulations gives with the transisto
 ## Getting started
 
 You need the sign-off command `signoff`, ngspice 45 with its d_cosim code model and the ivlng
-shim, Icarus Verilog 13, Tcl 8.6 with tcllib, and the sky130A PDK under `$PDK_ROOT`. `signoff` is
+shim, Icarus Verilog 13, Verilator 5, Tcl 8.6 with tcllib, and the sky130A PDK under `$PDK_ROOT`.
+`.ci/run` installs Tcl, tcllib, make and patch from Debian's packages and checks that the rest is
+on the machine. `signoff` is
 the project's sign-off: only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means
 that every failure is on the open list in signoff/pending.
 
