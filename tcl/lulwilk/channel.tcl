@@ -2,10 +2,12 @@
 
 namespace eval ::lulwilk::channel {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-    variable period 4e-9
-    variable wake 1.5e-6
+    variable wakeCycles 375
     variable holdCycles 2
-    variable window [expr {(23 + 1024 + 3) * 4e-9}]
+    variable resultCycles 3
+    variable period $::lulwilk::count::period
+    variable wake [expr {$wakeCycles * $period}]
+    variable window [expr {($::lulwilk::count::pedestal + $::lulwilk::count::window + $resultCycles) * $period}]
     variable zeroLevel 0.25
     variable refLevel 0.70
     variable resetLevel 0.23
@@ -306,8 +308,12 @@ proc ::lulwilk::channel::extend {path fsig} {
 # select is 0 for the signal, 1 for the zero level and 2 for the reference.
 # The trigger rises at trigger (on a 4 ns boundary), so the controller takes it 2 ns later.
 proc ::lulwilk::channel::cosim_deck {code zeroWord select level trigger} {
-    set taken [expr {$trigger + 2e-9}]
-    set done [expr {$taken + 1427 * 4e-9}]
+    variable wake
+    variable holdCycles
+    variable period
+    variable window
+    set taken [expr {$trigger + $period / 2}]
+    set done [expr {$taken + $wake + $holdCycles * $period + $window}]
     set readResult [expr {$done + 70e-9}]
     set switchRead [expr {$done + 90e-9}]
     set readRaw [expr {$done + 180e-9}]
