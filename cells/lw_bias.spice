@@ -9,8 +9,8 @@ XMNI pdb PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.4
 * beta multiplier core, 4 uA a branch
 XMP1 vn vp VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; L=2 for mirror accuracy
 XMP2 vp vp VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; same as XMP1
-XMN1 vn vn VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 m=4 ; 4 units of 1 uA
-XMN2 vp vn vr VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 m=16 ; K = 4
+XMN1 vn vn VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 m=4 mult=4 ; 4 units of 1 uA
+XMN2 vp vn vr VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 m=16 mult=16 ; K = 4
 XR1 vr VSS VSS sky130_fd_pr__res_high_po W=1 L=66 ; sets 4 uA
 
 * start-up injector, on while arm is low
@@ -33,10 +33,10 @@ XMPD1 vp pdb VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=
 XMPD2 vn PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
 
 * output sinks in core units
-XMO1 IB_SIG vn VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 m=5 ; 5 uA
-XMO2 IB_RAMP vn VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 m=5 ; 5 uA
-XMO3 IB_CMP vn VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 m=10 ; 10 uA
-XMO4 IB_REF vn VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 m=5 ; 5 uA
+XMO1 IB_SIG vn VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 m=5 mult=5 ; 5 uA
+XMO2 IB_RAMP vn VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 m=5 mult=5 ; 5 uA
+XMO3 IB_CMP vn VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 m=10 mult=10 ; 10 uA
+XMO4 IB_REF vn VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 m=5 mult=5 ; 5 uA
 
 * estimated wire load
 C1 vp VSS 20f

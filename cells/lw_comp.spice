@@ -7,16 +7,16 @@ XPI1 PDB PD VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58
 XPI0 PDB PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
 
 * bias from IB
-XMB0 IB IB VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; 10 uA from IB
-XMB1 NB IB VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=1 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; 5 uA copy
-XMB2 NB NB VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 m=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 ; tail unit, 5 uA
+XMB0 IB IB VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=1 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; 10 uA from IB
+XMB1 NB IB VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=1 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; 5 uA copy
+XMB2 NB NB VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 m=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 ; tail unit, 5 uA
 XMB3 IB PDB VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 XMB4 NB PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
 
 * preamp, first stage
 * XC1 sets the preamp pole near 22 MHz, which bounds the noise band of
 * both followers; the lag it adds is the same at every common mode.
-XT1 T1 NB VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 ; 20 uA, saturated at 0.15 V
+XT1 T1 NB VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 m=4 mult=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 ; 20 uA, saturated at 0.15 V
 XM1P O1N INP T1 VSS sky130_fd_pr__nfet_01v8 W=40 L=0.5 nf=4 ad=5.8 as=5.8 pd=45 ps=45 ; 20 um2 for matching
 XM1N O1P INN T1 VSS sky130_fd_pr__nfet_01v8 W=40 L=0.5 nf=4 ad=5.8 as=5.8 pd=45 ps=45
 XR1P VDDA O1N VSS sky130_fd_pr__res_high_po W=1 L=150 ; 49 kOhm, 0.5 V drop, gain 11
@@ -24,14 +24,14 @@ XR1N VDDA O1P VSS sky130_fd_pr__res_high_po W=1 L=150
 XC1 O1P O1N sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5 ; 43 fF across
 
 * preamp, second stage
-XT2 T2 NB VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 ; 10 uA
+XT2 T2 NB VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 m=2 mult=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 ; 10 uA
 XM2P O2N O1P T2 VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; weak inversion for gm
 XM2N O2P O1N T2 VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XR2P VDDA O2N VSS sky130_fd_pr__res_high_po W=0.5 L=150 ; 98 kOhm, sets the third stage's common mode
 XR2N VDDA O2P VSS sky130_fd_pr__res_high_po W=0.5 L=150
 
 * third stage to one rail-to-rail node
-XT3 T3 NB VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 ; 10 uA
+XT3 T3 NB VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 m=2 mult=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 ; 10 uA
 XM3P D3N O2P T3 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM3N D3P O2N T3 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XL3N D3N D3N VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; short, low |Vgs| for headroom

@@ -10,8 +10,8 @@ XPI0 PDB PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.4
 * The mirror sits near threshold to stay saturated at 0.11 V, where pfet_01v8
 * matches poorly, so it is made large. It still sets most of the offset
 * between the two followers.
-XMB IB IB VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=3 m=10 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1 ; 5 uA from IB, large for matching
-XMC OUT IB VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=3 m=6 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1 ; 3 uA, vdsat 64 mV at ss_cold
+XMB IB IB VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=3 m=10 mult=10 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1 ; 5 uA from IB, large for matching
+XMC OUT IB VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=3 m=6 mult=6 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1 ; 3 uA, vdsat 64 mV at ss_cold
 
 * follower, body on source
 * L stays near 0.2 um because a long pfet_01v8 shifts by more than 1 V and
