@@ -33,8 +33,8 @@ XMPD1 vp pdb VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=
 XMPD2 vn PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
 
 * output sinks in core units
-XMO1 IB_SIG vn VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 m=5 mult=5 ; 5 uA
-XMO2 IB_RAMP vn VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 m=5 mult=5 ; 5 uA
+XMO1 IB_SIG vn VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=4 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 m=5 mult=5 ; 5 uA, four times the core unit's area so the two followers match
+XMO2 IB_RAMP vn VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=4 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 m=5 mult=5 ; 5 uA, same as XMO1
 XMO3 IB_CMP vn VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 m=10 mult=10 ; 10 uA
 XMO4 IB_REF vn VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 m=5 mult=5 ; 5 uA
 
