@@ -7,6 +7,7 @@ package require lulwilk
 set zeroLevel 0.25
 set above 0.49
 set lsb 0.5e-3
+set sleepLimit 2.0
 
 set calibration [::lulwilk::channel::calibrate]
 set code [dict get $calibration code]
@@ -18,8 +19,16 @@ if {[dict get $conversion ovf]} {
     puts "the conversion overflowed"
 }
 set result [dict get $conversion result]
+set sleep [expr {[dict get $conversion sleep_current] * 1e6}]
 
 ::lulwilk::channel::report $calibration
 puts "zero_word = $zeroWord"
 puts "result = $result"
+puts [format "sleep_ua = %.4g" $sleep]
 puts [format "error_lsb = %.1f" [expr {abs($result - $above / $lsb)}]]
+
+# Fail a channel that was not asleep before its trigger
+if {abs($sleep) > $sleepLimit} {
+    puts [format "the channel drew %.3f uA from VDDA in the 100 ns before its trigger, above %g uA, so it was not asleep" $sleep $sleepLimit]
+    exit 1
+}

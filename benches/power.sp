@@ -41,11 +41,18 @@ VWRITE a_write 0 PWL(0 0 60n 0 60.1n {vdd} 68n {vdd} 68.1n 0)
 VTRIG a_trig 0 PWL(0 0 100n 0 100.1n {vdd} 140n {vdd} 140.1n 0)
 .model in_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 ain [a_low a_one a_rst_n a_write a_trig cmp] [d_low d_one d_rst_n d_write d_trig d_cmp] in_bridge
+
+* PD held high while reset is low
+* ngspice solves the operating point before the controller has run, with its outputs low,
+* so without this the channel would start awake.
+.model hold_gate d_or(rise_delay=10p fall_delay=10p)
+ahold [d_pd ~d_rst_n] d_pd_held hold_gate
+
 .model out_bridge dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
-aout [d_pd d_ramp_rst d_s_sig d_s_zero d_s_ref d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 d_t6]
+aout [d_pd_held d_ramp_rst d_s_sig d_s_zero d_s_ref d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 d_t6]
 + [pd ramp_rst s_sig s_zero s_ref t0 t1 t2 t3 t4 t5 t6] out_bridge
 .model flag_bridge dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=100p t_fall=100p)
-aflag [d_done] [done] flag_bridge
+aflag [d_done d_trig] [done trig] flag_bridge
 
 * control buffers on VDDD
 XBPD pd 0 0 vddd vddd pd_b sky130_fd_sc_hd__buf_2
@@ -87,19 +94,23 @@ CWIBREF ib_ref 0 20f
 CCMP cmp 0 5f
 
 .control
-save v(vdda) i(VDDA) i(VMBIAS) i(VMSLOPE) i(VMSAMPLE) i(VMFSIG) i(VMRAMP) i(VMFRAMP) i(VMCOMP) v(done) v(cmp)
+save v(vdda) i(VDDA) i(VMBIAS) i(VMSLOPE) i(VMSAMPLE) i(VMFSIG) i(VMRAMP) i(VMFRAMP) i(VMCOMP) v(done) v(trig) v(cmp)
 tran 5n 5.9u
-* awake from the trigger's clock edge at 102 ns to done at 5810 ns
-meas tran idd avg i(VDDA) from=102n to=5810n
-meas tran supply avg v(vdda) from=102n to=5810n
-meas tran ibias avg i(VMBIAS) from=102n to=5810n
-meas tran islope avg i(VMSLOPE) from=102n to=5810n
-meas tran isample avg i(VMSAMPLE) from=102n to=5810n
-meas tran ifsig avg i(VMFSIG) from=102n to=5810n
-meas tran iramp avg i(VMRAMP) from=102n to=5810n
-meas tran iframp avg i(VMFRAMP) from=102n to=5810n
-meas tran icomp avg i(VMCOMP) from=102n to=5810n
+
+* find the awake window, from the trigger to done
+meas tran trigger_at when v(trig)=0.5 rise=1
 meas tran done_at when v(done)=0.5 rise=1
+
+* average each meter over that window
+meas tran idd avg i(VDDA) from=$&trigger_at to=$&done_at
+meas tran supply avg v(vdda) from=$&trigger_at to=$&done_at
+meas tran ibias avg i(VMBIAS) from=$&trigger_at to=$&done_at
+meas tran islope avg i(VMSLOPE) from=$&trigger_at to=$&done_at
+meas tran isample avg i(VMSAMPLE) from=$&trigger_at to=$&done_at
+meas tran ifsig avg i(VMFSIG) from=$&trigger_at to=$&done_at
+meas tran iramp avg i(VMRAMP) from=$&trigger_at to=$&done_at
+meas tran iframp avg i(VMFRAMP) from=$&trigger_at to=$&done_at
+meas tran icomp avg i(VMCOMP) from=$&trigger_at to=$&done_at
 let power = -idd * supply * 1e3
 let bias = ibias * 1e6
 let slope = islope * 1e6
@@ -108,6 +119,7 @@ let fsig = ifsig * 1e6
 let ramp = iramp * 1e6
 let framp = iframp * 1e6
 let comp = icomp * 1e6
+let trigger_us = trigger_at * 1e6
 let done_us = done_at * 1e6
 echo "power_mw = $&power"
 echo "bias_ua = $&bias"
@@ -117,6 +129,7 @@ echo "follower_sig_ua = $&fsig"
 echo "ramp_ua = $&ramp"
 echo "follower_ramp_ua = $&framp"
 echo "comp_ua = $&comp"
+echo "trigger_us = $&trigger_us"
 echo "done_us = $&done_us"
 .endc
 .end

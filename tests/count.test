@@ -118,3 +118,52 @@ test search-bottom {an ideal below the trim keeps 0 and fails} {
     set found [::lulwilk::count::search [list channel -12]]
     list [dict get $found code] [dict get $found cal_fail]
 } {0 1}
+
+# Pairs in which one conversion alone overflows
+test too-slow-zero-overflow {a pair whose zero alone overflows reads too slow} {
+    ::lulwilk::count::too_slow {zero 1023 zero_ovf 1 ref 600 ref_ovf 0}
+} 1
+
+test too-slow-ref-overflow {a pair whose reference alone overflows reads too slow} {
+    ::lulwilk::count::too_slow {zero 20 zero_ovf 0 ref 1023 ref_ovf 1}
+} 1
+
+test too-slow-above {901 counts between zero and reference read too slow} {
+    ::lulwilk::count::too_slow {zero 20 zero_ovf 0 ref 921 ref_ovf 0}
+} 1
+
+test too-slow-target {exactly 900 counts do not read too slow} {
+    ::lulwilk::count::too_slow {zero 20 zero_ovf 0 ref 920 ref_ovf 0}
+} 0
+
+test miss-zero-overflow {a pair whose zero alone overflows is farthest from the target} {
+    ::lulwilk::count::miss {zero 1023 zero_ovf 1 ref 600 ref_ovf 0}
+} Inf
+
+test miss-ref-overflow {a pair whose reference alone overflows is farthest from the target} {
+    ::lulwilk::count::miss {zero 20 zero_ovf 0 ref 1023 ref_ovf 1}
+} Inf
+
+test miss-signs {pairs 3 counts short and 3 counts over miss by 3} {
+    list [::lulwilk::count::miss {zero 20 zero_ovf 0 ref 917 ref_ovf 0}] \
+        [::lulwilk::count::miss {zero 20 zero_ovf 0 ref 923 ref_ovf 0}]
+} {3 3}
+
+# A channel whose zero conversion overflows below code 80, where its
+# reference alone would read far too fast
+proc zero_overflows {ideal code} {
+    if {$code < 80} {
+        return {zero 1023 zero_ovf 1 ref 300 ref_ovf 0}
+    }
+    return [channel $ideal $code]
+}
+
+test search-zero-overflow {codes whose zero alone overflows read too slow in the search} {
+    set found [::lulwilk::count::search [list zero_overflows 100.5]]
+    list [dict get $found code] [dict get $found cal_fail]
+} [list [nearest 100.5] 0]
+
+test search-zero-overflow-kept {a neighbour without overflow is kept over one whose zero overflows} {
+    set found [::lulwilk::count::search [list zero_overflows 79.6]]
+    list [dict get $found code] [dict get $found zero]
+} [list 80 [dict get [channel 79.6 80] zero]]

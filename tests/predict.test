@@ -88,3 +88,29 @@ test ramp-missing {a missing bit ramp fails} -body {
 test ramp-code-range {a code outside 0 to 127 fails} -body {
     ::lulwilk::predict::ramp $model 128
 } -returnCodes error -match glob -result {*out of range*}
+
+# A ramp already past the trip point at release
+test edge-started-high {a level below the ramp's start has its edge at release} {
+    expr {[::lulwilk::predict::edge_time $model 37 0.20] == $release}
+} 1
+
+test count-started-high {that edge counts 0 without overflow, as the controller reads it} {
+    ::lulwilk::predict::count $model 37 0.20
+} {count 0 ovf 0}
+
+# Pairs whose zero conversion alone overflows: a zero level of 0.85 V trips at 0.87 V,
+# which the ramp reaches inside the window only above 0.1532 V/us, code 29 and up
+test pair-zero-overflow {the pair at code 28 overflows on its zero alone} {
+    set pair [::lulwilk::predict::pair $model 0.85 0.25 28]
+    list [dict get $pair zero_ovf] [dict get $pair ref_ovf] [::lulwilk::count::too_slow $pair]
+} {1 0 1}
+
+test pair-zero-inside {the pair at code 29 has its zero inside the window} {
+    set pair [::lulwilk::predict::pair $model 0.85 0.25 29]
+    list [dict get $pair zero_ovf] [dict get $pair ref_ovf] [::lulwilk::count::too_slow $pair]
+} {0 0 0}
+
+test search-zero-overflow-predicted {the search climbs through codes whose zero overflows and keeps 29} {
+    set found [::lulwilk::count::search [list ::lulwilk::predict::pair $model 0.85 0.25]]
+    list [dict get $found code] [dict get $found cal_fail]
+} {29 0}

@@ -94,6 +94,14 @@ test settle-zero {a final value of zero fails} -body {
     ::lulwilk::wave::settle {0 1 2} {1 0.5 0} 0
 } -returnCodes error -match glob -result {*zero*}
 
+test settle-flat {a record flat at its final value fails rather than reading settled} -body {
+    ::lulwilk::wave::settle {0 1 2 3} {1.0 1.0 1.0 1.0} 0
+} -returnCodes error -match glob -result {*never leaves the band*}
+
+test settle-flat-noise {a record that wanders only inside the band fails too} -body {
+    ::lulwilk::wave::settle {0 1 2 3} {1.005 0.995 1.004 1.0} 0
+} -returnCodes error -match glob -result {*never leaves the band*}
+
 test settle-never {a waveform still moving at its end fails} -body {
     ::lulwilk::wave::settle {0 1 2 3} {1 2 3 4} 0 0.01
 } -returnCodes error -match glob -result {*not settled*}

@@ -123,6 +123,9 @@ proc ::lulwilk::channel::edge {wave release} {
         }
         incr index
     }
+    if {$index >= [llength $times]} {
+        error "the wave ends at [lindex $times end] s, before the release at $release s"
+    }
     if {[lindex $cmp $index] > $half} {
         return $release
     }
@@ -132,11 +135,16 @@ proc ::lulwilk::channel::edge {wave release} {
     return $found
 }
 
+# The corner's supply, which signoff sets
 proc ::lulwilk::channel::supply {} {
-    if {![info exists ::env(SIGNOFF_VDD)] || ![string is double -strict $::env(SIGNOFF_VDD)]} {
+    if {![info exists ::env(SIGNOFF_VDD)]} {
         error "SIGNOFF_VDD is not set: run this bench through signoff"
     }
-    return $::env(SIGNOFF_VDD)
+    set level $::env(SIGNOFF_VDD)
+    if {![string is double -strict $level] || !($level > 0)} {
+        error "SIGNOFF_VDD is '$level', not a supply level"
+    }
+    return $level
 }
 
 # Run one analog conversion and return its wave
@@ -318,8 +326,9 @@ proc ::lulwilk::channel::cosim_deck {code zeroWord select level trigger} {
     set switchRead [expr {$done + 90e-9}]
     set readRaw [expr {$done + 180e-9}]
     set stop [expr {$done + 200e-9}]
-    set ns [lmap time [list $trigger [expr {$trigger + 40e-9}] $readResult $switchRead $readRaw $stop] {format %.1fn [expr {$time * 1e9}]}]
-    lassign $ns trigRise trigFall resultAt readAt rawAt stopAt
+    set asleep [expr {max(0.0, $trigger - 100e-9)}]
+    set ns [lmap time [list $trigger [expr {$trigger + 40e-9}] $readResult $switchRead $readRaw $stop $asleep] {format %.1fn [expr {$time * 1e9}]}]
+    lassign $ns trigRise trigFall resultAt readAt rawAt stopAt asleepAt
     set inputs [list d_rst_n d_trig d_sel1 d_sel0 d_low d_cmp d_write]
     for {set bit 6} {$bit >= 0} {incr bit -1} {
         lappend inputs [expr {($code >> $bit) & 1 ? "d_one" : "d_low"}]
@@ -356,9 +365,15 @@ proc ::lulwilk::channel::cosim_deck {code zeroWord select level trigger} {
         "ain \[a_low a_one a_rst_n a_write a_trig a_sel1 a_sel0 a_read cmp\]" \
         "+ \[d_low d_one d_rst_n d_write d_trig d_sel1 d_sel0 d_read d_cmp\] in_bridge" \
         "" \
+        "* PD held high while reset is low" \
+        "* ngspice solves the operating point before the controller has run, with its outputs low," \
+        "* so without this the channel would start awake." \
+        ".model hold_gate d_or(rise_delay=10p fall_delay=10p)" \
+        "ahold \[d_pd ~d_rst_n\] d_pd_held hold_gate" \
+        "" \
         "* controller outputs into the channel's buffers" \
         ".model out_bridge dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)" \
-        "aout \[d_pd d_ramp_rst d_s_sig d_s_zero d_s_ref d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 d_t6\]" \
+        "aout \[d_pd_held d_ramp_rst d_s_sig d_s_zero d_s_ref d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 d_t6\]" \
         "+ \[pd ramp_rst s_sig s_zero s_ref t0 t1 t2 t3 t4 t5 t6\] out_bridge" \
         ".model word_bridge dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=100p t_fall=100p)" \
         "aword \[d_done d_ovf d_data9 d_data8 d_data7 d_data6 d_data5 d_data4 d_data3 d_data2 d_data1 d_data0\]" \
@@ -367,23 +382,61 @@ proc ::lulwilk::channel::cosim_deck {code zeroWord select level trigger} {
         [instance] \
         "" \
         ".control" \
-        "save v(done) v(ovf) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(cmp) v(pd) i(VDDA)" \
+        "save v(done) v(ovf) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(cmp) v(pd) v(vdda) i(VDDA)" \
         "tran $::lulwilk::channel::step $stopAt" \
         "let data = 512*v(data9) + 256*v(data8) + 128*v(data7) + 64*v(data6) + 32*v(data5) + 16*v(data4) + 8*v(data3) + 4*v(data2) + 2*v(data1) + v(data0)" \
         "meas tran result_word find data at=$resultAt" \
         "meas tran raw_word find data at=$rawAt" \
         "meas tran ovf_flag find v(ovf) at=$rawAt" \
         "meas tran done_flag find v(done) at=$rawAt" \
+        "meas tran sleep_current avg i(VDDA) from=$asleepAt to=$trigRise" \
+        "let pd_start = v(pd)\[0\] / v(vdda)\[0\]" \
         "echo \"result_word = \$&result_word\"" \
         "echo \"raw_word = \$&raw_word\"" \
         "echo \"ovf_flag = \$&ovf_flag\"" \
         "echo \"done_flag = \$&done_flag\"" \
+        "echo \"sleep_current = \$&sleep_current\"" \
+        "echo \"pd_start = \$&pd_start\"" \
         "rusage time" \
         ".endc" \
         ".end"] \n]
 }
 
-# Run one whole-channel conversion and return raw, result and ovf
+# Raw, result, overflow and the VDDA current drawn before the trigger, read from
+# a whole-channel log. A value that is missing, unknown or between codes fails,
+# and so does a channel that starts awake or never finishes.
+proc ::lulwilk::channel::outcome {name text} {
+    set values [::lulwilk::spice::values $text {result_word raw_word ovf_flag done_flag sleep_current pd_start}]
+
+    # Check the start and the flags
+    if {[dict get $values pd_start] < 0.9} {
+        error "$name: PD starts at [dict get $values pd_start] of VDDA, so the channel starts awake"
+    }
+    foreach key {done_flag ovf_flag} {
+        set value [dict get $values $key]
+        if {min(abs($value), abs($value - 1)) > 0.01} {
+            error "$name: $key reads $value, neither low nor high"
+        }
+    }
+    if {[dict get $values done_flag] < 0.5} {
+        error "$name: the controller never finished its conversion"
+    }
+
+    # Read the words
+    set words {}
+    foreach key {raw_word result_word} {
+        set value [dict get $values $key]
+        if {abs($value - round($value)) > 0.01} {
+            error "$name: $key reads $value, between codes"
+        }
+        lappend words [expr {int(round($value))}]
+    }
+    lassign $words raw result
+    return [dict create raw $raw result $result ovf [expr {[dict get $values ovf_flag] > 0.5}] \
+        sleep_current [expr {-[dict get $values sleep_current]}]]
+}
+
+# Run one whole-channel conversion and return its outcome
 proc ::lulwilk::channel::cosim {name code zeroWord select level {trigger 100e-9}} {
     variable root
     lassign [::lulwilk::spice::inputs] header netlist folder
@@ -394,27 +447,11 @@ proc ::lulwilk::channel::cosim {name code zeroWord select level {trigger 100e-9}
     file delete [file join $folder lw_cosim.vvp]
     file link -symbolic [file join $folder lw_cosim.vvp] $compiled
     set text [::lulwilk::spice::run $folder $name [cosim_deck $code $zeroWord $select $level $trigger]]
-    set values [::lulwilk::spice::values $text]
-    foreach key {result_word raw_word ovf_flag done_flag} {
-        if {![dict exists $values $key]} {
-            error "$name printed no $key"
-        }
-    }
-    if {[dict get $values done_flag] < 0.5} {
-        error "$name: the controller never finished its conversion"
-    }
-    set words {}
-    foreach key {raw_word result_word} {
-        set value [dict get $values $key]
-        if {abs($value - round($value)) > 0.01} {
-            error "$name: $key reads $value, between codes"
-        }
-        lappend words [expr {int(round($value))}]
-    }
-    lassign $words raw result
+    set found [outcome $name $text]
     set cpu [regexp -inline {Total analysis time \(seconds\) = ([0-9.]+)} $text]
-    puts "$name: raw $raw result $result ovf [dict get $values ovf_flag] ([lindex $cpu 1] s of analysis)"
-    return [dict create raw $raw result $result ovf [expr {[dict get $values ovf_flag] > 0.5}]]
+    puts [format "%s: raw %d result %d ovf %d, %.3f uA asleep (%s s of analysis)" $name [dict get $found raw] \
+        [dict get $found result] [dict get $found ovf] [expr {[dict get $found sleep_current] * 1e6}] [lindex $cpu 1]]
+    return $found
 }
 
 # Characterise the blocks, then search the trim code on the prediction

@@ -109,12 +109,17 @@ proc ::lulwilk::predict::ramp {model code} {
     return $ramp
 }
 
-# Comparator edge time for a held level at a given code, or none
+# Comparator edge time for a held level at a given code, or none.
+# A ramp that starts at or above the trip point gives an edge at release,
+# which counts as 0 without overflow, as in the controller.
 proc ::lulwilk::predict::edge_time {model code level} {
     set follower [interpolate [dict get $model fsig] $level]
     set ramp [ramp $model $code]
     set trip [invert [dict get $model framp] $follower]
     set step [dict get $model step]
+    if {[lindex $ramp 0] >= $trip} {
+        return [dict get $model release]
+    }
     set previous {}
     set index 0
     foreach value $ramp {

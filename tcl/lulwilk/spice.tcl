@@ -59,12 +59,38 @@ proc ::lulwilk::spice::run {folder name deck} {
     return $text
 }
 
-# Values printed as 'name = number' in a log, last one wins
-proc ::lulwilk::spice::values {text} {
+# Values printed as 'name = number' in a log, for the names asked for.
+# ngspice's meas and an echo of the same name both print it, so a name may come
+# twice. Two different values under one name are an error, never the last one.
+proc ::lulwilk::spice::values {text names} {
+    set names [string tolower $names]
+    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     set found [dict create]
     foreach line [split $text \n] {
-        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$} $line -> name value] && [string is double -strict $value]} {
-            dict set found [string tolower $name] $value
+        if {![regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S*)\s*$} $line -> name value]} {
+            continue
+        }
+        set name [string tolower $name]
+        if {$name ni $names} {
+            continue
+        }
+        if {![regexp $number $value]} {
+            error "$name reads '$value', which is not a number"
+        }
+
+        # Take a repeat only as the same value printed to fewer digits
+        if {[dict exists $found $name]} {
+            set earlier [dict get $found $name]
+            if {abs($value - $earlier) > 1e-6 * max(abs($value), abs($earlier))} {
+                error "$name is printed twice with different values, $earlier and $value"
+            }
+            continue
+        }
+        dict set found $name $value
+    }
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            error "the log prints no $name"
         }
     }
     return $found

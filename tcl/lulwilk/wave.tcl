@@ -97,7 +97,8 @@ proc ::lulwilk::wave::crossing {times values level edge {after -Inf}} {
 }
 
 # Time from start until values stay within a share of their final value.
-# The last tenth of the record must already lie inside the band.
+# The last tenth of the record must already lie inside the band, and a record
+# that never leaves the band fails, since a step that never came looks settled.
 proc ::lulwilk::wave::settle {times values start {share 0.01}} {
     set final [lindex $values end]
     set band [expr {abs($share * $final)}]
@@ -111,7 +112,7 @@ proc ::lulwilk::wave::settle {times values start {share 0.01}} {
         incr index -1
     }
     if {$index < 0} {
-        return 0.0
+        error "the record never leaves the band around its final value, so it shows no settling"
     }
 
     # Interpolate where the band edge is crossed

@@ -37,4 +37,87 @@ for {set n 0} {$n <= 1000} {incr n} {
 }
 write_case [file join $folder settle.dat] "time i(vload) v(bias)" $rows
 
+# Comparator waves from breakpoints, sampled every 10 ns and at each breakpoint
+proc write_comparator {path end breakpoints} {
+    set times {}
+    for {set n 0} {$n * 10e-9 <= $end + 1e-15} {incr n} {
+        lappend times [expr {$n * 10e-9}]
+    }
+    foreach {time level} $breakpoints {
+        lappend times $time
+    }
+    set rows {}
+    foreach time [lsort -real -unique $times] {
+        foreach {time0 level0} [lrange $breakpoints 0 end-2] {time1 level1} [lrange $breakpoints 2 end] {
+            if {$time >= $time0 && $time <= $time1} {
+                break
+            }
+        }
+        lappend rows [list $time [expr {$level0 + ($level1 - $level0) * ($time - $time0) / ($time1 - $time0)}]]
+    }
+    write_case $path "time v(cmp)" $rows
+}
+
+# Comparator high from start-up, low before release at 1.508 us, rising 3.2 us to 3.2001 us
+write_comparator [file join $folder edge_rise.dat] 4e-6 {0 1.8 0.5e-6 1.8 0.5001e-6 0 3.2e-6 0 3.2001e-6 1.8 4e-6 1.8}
+
+# Comparator rising at 1.2 us, before release, and high from then on
+write_comparator [file join $folder edge_high.dat] 4e-6 {0 0 1.2e-6 0 1.2001e-6 1.8 4e-6 1.8}
+
+# Comparator low throughout but for a 0.7 V bump at 3 us, below mid-supply
+write_comparator [file join $folder edge_none.dat] 6e-6 {0 0 2.99e-6 0 3e-6 0.7 3.01e-6 0 6e-6 0}
+
+# Record that ends at 1 us, before release
+write_comparator [file join $folder edge_short.dat] 1e-6 {0 0 1e-6 0}
+
+# Whole-channel logs, each the function bench's log at tt with some lines changed
+proc derive_log {folder name changes} {
+    set channel [open [file join $folder cosim_good.log] r]
+    set text [read $channel]
+    close $channel
+    foreach {old new} $changes {
+        if {[string first $old $text] < 0} {
+            error "cosim_good.log holds no line '[string trim $old]'"
+        }
+        set text [string map [list $old $new] $text]
+    }
+    set channel [open [file join $folder $name] w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+set measured "raw_word            =  1.001000e+03\n"
+set echoed "raw_word = 1001\n"
+derive_log $folder cosim_missing.log [list $measured "" $echoed ""]
+derive_log $folder cosim_garbled.log [list $measured "raw_word            =  nan\n" $echoed "raw_word = nan\n"]
+derive_log $folder cosim_between.log [list $measured "raw_word            =  1.000500e+03\n" $echoed "raw_word = 1000.5\n"]
+derive_log $folder cosim_repeat.log [list $echoed "raw_word = 1000\n"]
+derive_log $folder cosim_done_low.log {
+    "done_flag           =  1.000000e+00\n" "done_flag           =  0.000000e+00\n"
+    "done_flag = 1\n" "done_flag = 0\n"
+}
+derive_log $folder cosim_unknown_flag.log {
+    "ovf_flag            =  0.000000e+00\n" "ovf_flag            =  5.000000e-01\n"
+    "ovf_flag = 0\n" "ovf_flag = 0.5\n"
+}
+derive_log $folder cosim_overflow.log [list \
+    $measured "raw_word            =  1.023000e+03\n" $echoed "raw_word = 1023\n" \
+    "result_word         =  9.810000e+02\n" "result_word         =  1.003000e+03\n" \
+    "result_word = 981\n" "result_word = 1003\n" \
+    "ovf_flag            =  0.000000e+00\n" "ovf_flag            =  1.000000e+00\n" \
+    "ovf_flag = 0\n" "ovf_flag = 1\n"]
+derive_log $folder cosim_awake.log {"pd_start = 1\n" "pd_start = 0\n"}
+
+# A transient that stops on its time step prints none of its values
+set channel [open [file join $folder cosim_good.log] r]
+set text [read $channel]
+close $channel
+set stop [string first "No. of Data Rows" $text]
+set channel [open [file join $folder cosim_timestep.log] w]
+puts -nonewline $channel [string range $text 0 $stop-1]
+puts $channel "doAnalyses: TRAN:  Timestep too small; time = 3.12045e-06, timestep = 1.25e-22: trouble with node \"xch.xramp.g\""
+puts $channel ""
+puts $channel "tran simulation(s) aborted"
+close $channel
+
 puts "cases written to $folder"
