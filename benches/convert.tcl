@@ -21,7 +21,7 @@ foreach above {0.05 0.25 0.45} name {050 250 450} {
     set error($name) [expr {abs($transistor($name) - $above / $lsb)}]
 }
 
-# Prediction against transistors at 0.25 V above zero
+# Tcl prediction against transistors at 0.25 V above zero
 set model [dict get $calibration model]
 set predictedZero [dict get [::lulwilk::predict::count $model $code $zeroLevel] count]
 set predictedLevel [dict get [::lulwilk::predict::count $model $code [expr {$zeroLevel + 0.25}]] count]
@@ -34,4 +34,6 @@ foreach name {050 250 450} {
     puts [format "err_%s_lsb = %.1f" $name $error($name)]
 }
 puts "predicted_250 = $predicted"
-puts [format "agree_lsb = %.1f" [expr {abs($predicted - $transistor(250))}]]
+
+# The row model_agreement waits on the model, so the prediction's figure goes under its own name
+puts [format "prediction_agree_lsb = %.1f" [expr {abs($predicted - $transistor(250))}]]
