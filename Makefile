@@ -7,9 +7,10 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all test check convert clean
 
-all: cosim
+all: cosim layout
 
 include rtl/Makefile.inc
+include layout/Makefile.inc
 
 # Measurement tests
 test: all

@@ -52,11 +52,13 @@ XMBN vb IREF VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=10 ad=0.122 as=0.122 pd=1.
 XMBP vb vb bp VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 ; weak
 XMBS bp PD VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
 
-* ramp capacitor, 4 pF in four plates
-XCR1 RAMP VSS sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
-XCR2 RAMP VSS sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
-XCR3 RAMP VSS sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
-XCR4 RAMP VSS sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
+* ramp capacitor in four plates
+* The plates are drawn 21.56 um, so that with the extracted wiring the untrimmed slope
+* sits midway between the codes that ss_hot and ff_cold need.
+XCR1 RAMP VSS sky130_fd_pr__cap_mim_m3_1 W=21.56 L=21.56
+XCR2 RAMP VSS sky130_fd_pr__cap_mim_m3_1 W=21.56 L=21.56
+XCR3 RAMP VSS sky130_fd_pr__cap_mim_m3_1 W=21.56 L=21.56
+XCR4 RAMP VSS sky130_fd_pr__cap_mim_m3_1 W=21.56 L=21.56
 
 * reset switch, and hold at VRST while asleep
 XMR RAMP RST VRST VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; L=0.5 keeps it tight when open
@@ -83,10 +85,5 @@ XMKR kickb PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd
 XMD1 IREF PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
 XMD2 sum pdb VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
 XMD3 vb PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
-
-* estimated wire load
-C1 IREF VSS 100f
-C2 sum VSS 50f
-C3 RAMP VSS 20f
 
 .ends lw_ramp
