@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all test check convert clean
 
-all: cosim layout
+all: cosim extraction
 
 include rtl/Makefile.inc
 include layout/Makefile.inc
