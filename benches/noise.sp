@@ -33,10 +33,12 @@ XCB CMP 0 0 VDDA VDDA CMPB sky130_fd_sc_hd__buf_2
 .control
 option sparse
 
-* readout chain at the preamp output, 1 kHz to 10 GHz
+* readout chain at the preamp output, 1 Hz to 10 GHz
 * The preamp poles bound the band here, as they do for the decision, so the
-* followers' noise is counted only where the comparator sees it.
-noise v(xc.o2p,xc.o2n) VINS dec 20 1k 10g 1
+* followers' noise is counted only where the comparator sees it. The band starts
+* at 1 Hz because ZERO is held from the calibration, so flicker noise far below
+* 1 kHz is not subtracted and lands in every result.
+noise v(xc.o2p,xc.o2n) VINS dec 20 1 10g 1
 setplot noise1
 let gain = onoise_spectrum[0]/inoise_spectrum[0]
 setplot noise2
@@ -58,13 +60,14 @@ set comp = "$&noise_comp_mv"
 set readout = "$&readout_mv"
 set gain = "$&gain"
 
-* held level, 1 kHz to 100 GHz
+* held level, 1 Hz to 100 GHz
 * The whole tracking band is sampled onto C_H, which gives kT/C.
-noise v(HOLDH) VSH dec 20 1k 100g 1
+noise v(HOLDH) VSH dec 20 1 100g 1
 let noise_hold_mv = 1000*onoise_total
 let noise_mv = sqrt(noise_hold_mv^2 + $readout^2)
 
 echo "readout gain $gain"
+echo "estimate from .noise, integrated from 1 Hz"
 echo "noise_hold_mv = $&noise_hold_mv"
 echo "noise_fsig_mv = $fsig"
 echo "noise_framp_mv = $framp"

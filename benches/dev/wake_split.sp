@@ -30,7 +30,8 @@ rtrim5 t5 0 1k
 * chain under test
 xbias vdda 0 pd ib_sig ib_ramp ib_cmp ib_ref lw_bias
 vsense_ref ib_ref ib_ref_slope 0
-xslope vdda 0 pd ib_ref_slope vref iref lw_slope
+xslope vdda 0 pd ib_ref_slope vref iref_copy lw_slope
+vsense_iref iref_copy iref 0
 xramp vdda 0 pd iref t0 t1 t2 t3 t4 t5 t6 rst vrst ramp lw_ramp
 
 * client input diodes, stand-ins for the followers and the comparator
@@ -43,7 +44,7 @@ xload_cmp ib_cmp ib_cmp load_cmp load_cmp sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.3
 
 * Gear integration, because the trapezoidal rule rings on source currents at breakpoints
 .options method=gear
-.save i(vsense_sig) i(vsense_ramp) i(vsense_cmp) i(vsense_ref) i(vrst)
+.save i(vsense_sig) i(vsense_ramp) i(vsense_cmp) i(vsense_ref) i(vsense_iref) i(vrst)
 
 .control
 tran 1n 6u 0 5n
@@ -51,7 +52,7 @@ tran 1n 6u 0 5n
 * settle of each current to 1 % of its value at the end, from the PD edge
 let worst = 0
 let dead = 0
-foreach probe vsense_sig vsense_ramp vsense_cmp vsense_ref vrst
+foreach probe vsense_sig vsense_ramp vsense_cmp vsense_ref vsense_iref vrst
   let current = abs(i($probe))
   let final = current[length(current)-1]
   let t = vecmax(time * (abs(current - final) gt 0.01*final)) - 1u
