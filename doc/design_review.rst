@@ -48,8 +48,8 @@ that covers it. A covering row that is not built yet is named by its key in sign
      - serious
      - Units of about 4 µm² as separate instances, a line near 6 pF, and a wake boost that
        charges it at about ten times IREF until its diode conducts.
-     - Row wake_up at every corner (schematic ramp now; the extracted ramp waits on
-       layout_lw_ramp); row function, which converts right after waking.
+     - Row wake_up at every corner on the extracted ramp, in signoff/lulwilk.toml and
+       signoff/lw_ramp.toml; row function, which converts right after waking.
    * - 5
      - The top of the span overflows the window with a +3σ offset, d = 5 and a 0.5 % gain
        error, and a last-cycle edge arrives after a 2-cycle result phase.
@@ -105,3 +105,150 @@ that covers it. A covering row that is not built yet is named by its key in sign
        the pair reads fast.
      - tests/count.test (count-early, count-before-release); tests/logic (cmp high at the
        count's start).
+
+Review of the first cut
+-----------------------
+
+A second review read the first cut (circuits, benches, controller, measurements and
+co-simulation) with short probes of its own, and a third read the change to the plan that
+followed. The rows below keep what they found. Rows marked as waiting name their key in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 10
+     - The planted standby fault (a follower's bias switch on PD instead of its complement)
+       leaves standby at 0.150 µA at ff_hot, because asleep every source of the follower is
+       off anyway. It cannot fail its row.
+     - serious
+     - The planted fault is now lw_ramp's wake-boost switch on the PD complement, in the
+       schematic and in the drawn block. Asleep, VDDA then conducts through the boost into
+       the clamped gate line.
+     - [[fault]] wake_boost_pd on spec:standby in signoff/lulwilk.toml. Applied to a copy, it
+       took standby at ff_hot from 0.21 µA to 50.8 µA (schematic ramp).
+   * - 11
+     - The trim bench's mismatch samples spread the zero count from 9 to 48, so 0.49 V above
+       zero can land at count 1023 or beyond, and no row runs the top of the span with
+       mismatch.
+     - serious
+     - The project's own row function_mismatch converts 0.49 V above zero on 8 fixed-seed
+       samples at ss_cold. The pedestal that centres the zero count comes with the
+       controller's calibration.
+     - Row function_mismatch; power_up_search in signoff/pending for the pedestal.
+   * - 12
+     - An instance written with m draws one mismatch value with one unit's σ, so the offset
+       and slope budgets rested on wrong figures, and lw_bias was left out of the offset.
+     - serious
+     - Every group is written with m = mult = N. lw_ramp is a hand-written subcircuit of unit
+       groups again, and its extracted netlist is simulated with drawn parallel units merged
+       the same way (layout/merge_units.tcl).
+     - benches/dev/slope_mismatch.sp and benches/dev/offset_mismatch.sp, 30 samples at tt with
+       lw_bias in circuit (doc/performance.rst); tests/netlist.test.
+   * - 13
+     - The zero subtraction misses setup at ss_100C_1v60 with the 5 % derate, and the flow's
+       default reader stops on the controller's functions.
+     - serious
+     - A fourth result cycle, a two-cycle raw-to-result path and the slang front end.
+     - Waiting: lulwilk:spec:flow_setup and lulwilk:spec:flow_violations.
+   * - 14
+     - The prediction takes each comparator delay from a ramp at a different code, so a delay
+       that scales with 1/slope does not cancel in ref − zero.
+     - serious
+     - Comparator delay taken at one slope in the characterisation that feeds the model.
+     - Waiting: model_channel.
+   * - 15
+     - The channel runs' measurement code had no tests. Reversing the edge comparison,
+       dropping the zero-overflow term of a search pair or disabling the done check each
+       passed the suite.
+     - serious
+     - Known-answer cases for edges, ngspice logs, search pairs and settling, with missing
+       and garbled inputs.
+     - tests/channel.test, tests/spice.test, tests/count.test (too-slow-*, miss-*,
+       search-zero-overflow*), tests/predict.test, tests/wave.test (settle-flat*). Each of the
+       three breaks above was applied by hand and failed at least one of them.
+   * - 16
+     - A pedestal of 0 cycles skips a ramp release or latch clear placed in the pedestal
+       phase.
+     - serious
+     - The ramp is released and the latch cleared on the last hold cycle.
+     - Waiting: lulwilk:spec:logic_bench.
+   * - 17
+     - ZERO was defined twice, and taking the kept code's zero leaves every result 34 counts
+       low.
+     - serious
+     - ZERO is the final zero conversion at the set pedestal.
+     - Waiting: lulwilk:spec:logic_bench.
+   * - 18
+     - An offset below −16 mV asks for a negative pedestal.
+     - minor
+     - The pedestal clamps at 0 and ZERO is still converted.
+     - Waiting: lulwilk:spec:logic_bench.
+   * - 19
+     - A 1 × 4 µm trim unit at 47 nA is in weak inversion, with a current σ near 7 %.
+     - minor
+     - Units of 0.42 × 10 µm. Over 240 single units at tt their current σ is 3.8 %, against
+       4.6 % for 1 × 4 µm and a budget of 4.4 %.
+     - benches/dev/unit_sigma.sp (dev_unit_sigma, 10 samples of 24 units of each size).
+   * - 20
+     - lw_slope's tail device has 2.7 mV of V_DS above vdsat at ss_cold.
+     - minor
+     - A 20 × 0.5 µm input pair and a 32 × 2 µm tail. The tail keeps 59 mV (ss_cold) to
+       112 mV (ff_hot) above vdsat, and the loop keeps 85° to 99° of phase margin with the
+       extracted ramp as its load.
+     - benches/dev/slope_headroom.sp (dev_slope_headroom) at every corner; row
+       ramp_stability.
+   * - 21
+     - At ss_hot about 2 % of channels reach code 127 with the slope σ of 1.09 %, and eight
+       samples cannot show it.
+     - minor
+     - The ends were computed from the 30-sample σ, and the ramp capacitor was re-centred on
+       the extracted slope (doc/performance.rst).
+     - Trim bench at ss_hot and ff_cold on the extracted ramp; benches/dev/slope_mismatch.sp.
+   * - 22
+     - model_agreement was reported as met from the Tcl prediction.
+     - minor
+     - The convert bench prints the prediction's figure as prediction_agree_lsb, and the row
+       stays open until the model gives it.
+     - lulwilk:spec:model_agreement in signoff/pending.
+   * - 23
+     - The noise bench started at 1 kHz, but ZERO is held from the calibration, so flicker
+       below 1 kHz lands in every result.
+     - minor
+     - Both .noise sweeps of the noise bench start at 1 Hz. Flicker noise below 1 kHz adds
+       about 26 µV rms at tt, and the estimate at ff_hot is 0.206 mV.
+     - Row noise at every corner.
+   * - 24
+     - The power bench averaged over a typed-in window, the function bench started awake,
+       an unknown bit from the co-simulation decoded as a valid word, and the prediction read
+       OVF where the controller reads 0.
+     - minor
+     - The power bench averages from the trigger to done. The function bench starts asleep
+       from its operating point and fails above 2 µA before the trigger. The prediction
+       follows the controller's rule. The data bits of the co-simulation are not checked for
+       unknowns yet.
+     - Rows active_power and function at tt; tests/channel.test (outcome-*) and
+       tests/predict.test (edge-started-high); the data-bit check waits on
+       lulwilk:spec:logic_bench.
+   * - 25
+     - A blanket asynchronous clock group leaves the Gray bus into the latch and the latched
+       word into raw unconstrained.
+     - minor
+     - False paths only on the synchroniser inputs.
+     - Waiting: lulwilk:spec:flow_setup.
+   * - 26
+     - function_mismatch adds about 32 CPU-minutes to CI.
+     - minor
+     - The netlists with m and mult, and the extracted ramp with merged units.
+     - CI wall time in doc/performance.rst.
+   * - 27
+     - One pedestal shared by sixteen channels would let a +5σ channel pass count 1021.
+     - minor
+     - Each channel keeps its own counter start in the shared-ramp work.
+     - When that work starts.
