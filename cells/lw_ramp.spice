@@ -53,12 +53,13 @@ XMBP vb vb bp VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=16 ad=0.122 as=0.122 pd=1.42
 XMBS bp PD VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
 
 * ramp capacitor in four plates
-* The plates are drawn 21.56 um, so that with the extracted wiring the untrimmed slope
-* sits midway between the codes that ss_hot and ff_cold need.
-XCR1 RAMP VSS sky130_fd_pr__cap_mim_m3_1 W=21.56 L=21.56
-XCR2 RAMP VSS sky130_fd_pr__cap_mim_m3_1 W=21.56 L=21.56
-XCR3 RAMP VSS sky130_fd_pr__cap_mim_m3_1 W=21.56 L=21.56
-XCR4 RAMP VSS sky130_fd_pr__cap_mim_m3_1 W=21.56 L=21.56
+* The plates are drawn 21.59 um, so that with the extracted wiring the untrimmed slope
+* sits midway between the codes that the slowest and fastest corners need, crossed
+* corners included.
+XCR1 RAMP VSS sky130_fd_pr__cap_mim_m3_1 W=21.59 L=21.59
+XCR2 RAMP VSS sky130_fd_pr__cap_mim_m3_1 W=21.59 L=21.59
+XCR3 RAMP VSS sky130_fd_pr__cap_mim_m3_1 W=21.59 L=21.59
+XCR4 RAMP VSS sky130_fd_pr__cap_mim_m3_1 W=21.59 L=21.59
 
 * reset switch, and hold at VRST while asleep
 XMR RAMP RST VRST VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; L=0.5 keeps it tight when open

@@ -66,8 +66,91 @@ Signal path offset above its budget
 
 The trim bench's mismatch samples put the zero conversion between counts 4 and 48 (σ of 12 to 14
 counts, about 6 to 7 mV), against a budget of σ ≤ 2.2 mV and a window of [1, 43]. Count 48 would
-leave the top of the span past count 1021. The followers' current-source mirrors dominated,
-because they run near threshold to keep 0.11 V of headroom at ss_cold. Four times the mirror
-area brought the path to about 3.3 mV (30 seeds at tt with ideal bias currents, follower and
-comparator design benches). A mirror large enough for 2.2 mV would put about 20 pF on the bias
-line and miss the wake-up, so the budget stays open.
+leave the top of the span past count 1021. The followers' current-source mirrors were made four
+times larger, which gave about 3.3 mV in the follower and comparator design benches with ideal
+bias currents, but those figures rested on m copies without mult. With every group written with
+m and mult and lw_bias in circuit, benches/dev/offset_mismatch.sp gave σ = 3.43 mV over 30
+samples at tt (followers 3.25 mV, comparator 1.1 mV). With ideal bias sinks in place of lw_bias
+the followers' share fell to about 1.8 mV, so lw_bias's two follower sinks (5 units of
+0.42 × 2 µm each) carried most of it. Those sinks are now 0.84 × 4 µm units, four times the area
+at the same W/L, and the offset is σ = 2.50 mV (followers 2.25 mV, comparator 1.11 mV), inside
+the 3 mV budget.
+
+Wake-up after the narrower trim unit
+------------------------------------
+
+With the 0.42 × 10 µm trim unit the row wake_up read 1.19 µs at ss_cold, against 0.96 µs with
+the 1 × 4 µm unit. A probe of the chain at ss_cold showed that lw_slope gave no I_VR until
+0.4 µs after PD fell and reached its final value only after 0.8 µs, because the OTA's tail
+(about 1.8 µA there) slewed the pass gate 1.2 to 1.45 V down from VDDA, where its clamp left it.
+The old unit hid this, since its lower gate voltage let the NMOS boost hold the gate line near
+its final level. A PMOS boost into the gate line was tried and gave 1.25 µs. More tail current
+was tried next: twice the current gave 0.90 µs with 49° of phase margin at ff_hot, four times
+gave 0.72 µs with 18°. The fix puts a PMOS switch (XMSW) in the shared source of the pass device
+and its copy, so the pass gate rests at VSS in power-down and no slew is needed, with the Miller
+capacitor at 0.8 pF. The wake-up is now 0.61 µs at ss_cold on the schematic ramp and 0.68 µs
+on the extracted one, with 85° to 99° of phase margin. The wake-up does not fall monotonically
+with the Miller capacitor (1.15 pF was slower at ss_cold), so it must be rerun when lw_ramp or
+lw_slope changes.
+
+Slope reference tail without headroom
+-------------------------------------
+
+lw_slope's tail device had 2.7 mV of V_DS above vdsat at ss_cold, because the 10 × 1 µm input
+pair took most of the 0.7 V input level. A 40 × 1 µm pair gave 61 mV but left 54° of phase
+margin at ff_hot, and a 16 × 2 µm tail alone gave 32 mV. A 20 × 0.5 µm pair with a 32 × 2 µm
+tail gives 59 mV at ss_cold and up to 112 mV at ff_hot (dev_slope_headroom).
+
+Boost stop held on in the drawn array
+-------------------------------------
+
+The first drawn lw_ramp read a wake-up of 1.67 µs at ss_cold on its extracted netlist. Its 32
+boost-stop units were spread through the common-centroid array, and their kick line picked up
+about 0.6 pF, mostly to dbase and VSS, which held the boost on. The stop and cascode-bias units
+were moved into two rows of their own above the array. The kick line fell to 0.11 pF and the
+wake-up to 0.61 µs.
+
+Extracted slope below the schematic
+-----------------------------------
+
+The extracted ramp's slope was 5.2 % below the schematic's at tt (0.1234 against 0.1302 V/µs at
+code 64), because Magic's extraction adds about 44 fF between the plates of each MIM capacitor,
+and RAMP carries about 225 fF of wiring against the 20 fF estimate. That would have left ss_hot
+beyond code 127. The plates were shrunk from 22.2 to 21.56 µm, which also moves the untrimmed
+slope so that the codes that ss_hot and ff_cold need sit about equally far from the ends
+(doc/performance.rst).
+
+Slow transients on the extracted ramp
+-------------------------------------
+
+Magic writes each of lw_ramp's 752 drawn units as a device of its own, which keeps the mismatch
+honest but took a characterisation ramp from about 6 s to 47 s at ss_hot, and would have put CI
+far past its time. layout/merge_units.tcl merges the units that share all four nets, model and
+size into one instance with m = mult = N, the form whose mismatch equals that of N separate
+units, and keeps every extracted capacitor. The merged netlist has 42 MOS instances, a ramp
+runs in 6.5 s, and its ramp and comparator edge at ss_hot matched the unmerged run to every
+printed digit.
+
+Slope mismatch above its budget
+-------------------------------
+
+With every group written with m and mult, the ramp current at code 64 spread 1.28 % (σ/mean,
+30 samples at tt, benches/dev/slope_mismatch.sp, schematic) against a budget of 0.8 %. lw_slope
+gave 0.71 % from the ratio of its pass device to its copy, 0.34 % from the OTA's offset
+(2.36 mV) and 0.18 % from the resistor, and lw_ramp's mirrors 0.72 %. Three changes to lw_slope
+were tried, each held to the phase margin, the wake-up stretch and the tail's headroom at every
+corner:
+
+#. A 16 × 8 µm pass and copy pair at the same W/L, with the nulling resistor at 60 kΩ, halved
+   the ratio spread to 0.35 % with 71° of phase margin and a wake-up of 0.79 µs at ss_hot
+   (1.08 % in all). With the gate parked at VSS this pair no longer costs the wake-up that it
+   did when the gate was parked at VDDA.
+#. Adding a 40 × 0.5 µm input pair and 4 × 4 µm mirror devices cut the offset to 1.44 mV
+   (0.99 % in all), but left 62° of phase margin and a wake-up of 0.91 µs at ss_cold, past the
+   stretch.
+#. The 16 × 8 µm pair with 2 × 4 µm mirror devices and a 50 kΩ nulling resistor gave 0.35 %
+   for the ratio and 1.92 mV of offset, 1.03 % in all, with 63.5° of phase margin at ff_hot and
+   a wake-up of 0.78 µs at ss_hot on the extracted ramp. This one was kept.
+
+The budget stays open, because lw_ramp's mirrors alone give 0.72 % and the resistor 0.18 %. The
+next step is a larger output mirror in lw_ramp, whose sum line then loads the wake-up.

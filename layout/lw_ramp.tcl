@@ -61,7 +61,7 @@ generate n_s3 sky130_fd_pr__nfet_01v8 w 4 l 0.5
 generate n_s4 sky130_fd_pr__nfet_01v8 w 4 l 0.5 nf 2
 generate n_s5 sky130_fd_pr__nfet_01v8 w 4 l 0.5 nf 4
 generate n_s6 sky130_fd_pr__nfet_01v8 w 4 l 0.5 nf 8
-generate cap sky130_fd_pr__cap_mim_m3_1 w 21.56 l 21.56
+generate cap sky130_fd_pr__cap_mim_m3_1 w 21.59 l 21.59
 writeall force
 
 # Read the terminal pads and outline of each generated cell

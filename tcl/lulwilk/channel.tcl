@@ -62,6 +62,13 @@ proc ::lulwilk::channel::control {name steps} {
     return "V[string toupper $name] $name 0 PWL([join $points { }])"
 }
 
+# PD asserted at the operating point and released 1 ns later, as the controller wakes the
+# channel. An operating point solved awake can leave lw_bias in its zero-current state with
+# the start-up latch already cleared (seen at ff, 85 C, high resistors).
+proc ::lulwilk::channel::wake_source {} {
+    return "VPD pd 0 PWL(0 {vdd} 1n {vdd} 1.1n 0)"
+}
+
 # Trim bits as static levels
 proc ::lulwilk::channel::trim_bits {code} {
     set lines {}
@@ -95,7 +102,7 @@ proc ::lulwilk::channel::conversion_deck {code select level dataPath} {
         [preamble "analog conversion at code $code on $select"] \
         "VSIGS vsig_s 0 $level" \
         "RSIG vsig_s vsig 5k" \
-        "VPD pd 0 0" \
+        [wake_source] \
         {*}$switches \
         [control ramp_rst [list 0.5e-9 1 $release 0]] \
         [trim_bits $code] \
@@ -180,7 +187,7 @@ proc ::lulwilk::channel::follower_deck {dataPath} {
         [preamble "follower transfer curves" $sweep] \
         "VSIGS vsig_s 0 $sweep" \
         "RSIG vsig_s vsig 5k" \
-        "VPD pd 0 0" \
+        [wake_source] \
         "VS_SIG s_sig 0 {vdd}" \
         "VS_ZERO s_zero 0 0" \
         "VS_REF s_ref 0 0" \
