@@ -152,5 +152,6 @@ corner:
    for the ratio and 1.92 mV of offset, 1.03 % in all, with 63.5° of phase margin at ff_hot and
    a wake-up of 0.78 µs at ss_hot on the extracted ramp. This one was kept.
 
-The budget stays open, because lw_ramp's mirrors alone give 0.72 % and the resistor 0.18 %. The
-next step is a larger output mirror in lw_ramp, whose sum line then loads the wake-up.
+On the extracted ramp the same bench gives 0.89 % (lw_ramp's mirrors 0.55 %, the copy 0.35 %,
+the offset 1.92 mV or 0.27 %, the resistor 0.18 %). The budget stays open. The next step is a
+larger output mirror in lw_ramp, whose sum line then loads the wake-up.
