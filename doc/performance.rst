@@ -1,64 +1,176 @@
 Performance
 ===========
 
-Every figure here comes from the schematic netlists on transistors (no block is drawn yet), from
-the runs named beside it. The model is not built yet, so no figure here comes from it.
+The figures here come from transistor-level runs: lw_ramp from its extracted layout (with the
+parallel units merged, see below) and every other block from its schematic, unless a figure
+says otherwise. The run that made each figure is named beside it. The real-number model is not
+built yet, so no figure here comes from it.
 
-Conversion time in simulation
------------------------------
+Simulation time
+---------------
 
-One whole-channel conversion (wake from sleep, sample, 4.2 us of ramp and count, controller in
-d_cosim under Icarus) takes 40 s of ngspice analysis time at tt, as printed by
-``rusage`` in the function bench's own conversion run (``signoff run signoff/lulwilk.toml``,
-bench function, corner tt, schematic). The clock and the Gray counter run inside the
-co-simulated wrapper, so ngspice takes a time point only where an analog node or a controller
-output moves. A run of the wrapper alone in benches/dev/cosim_smoke.sp took 800 time points for
-6 us, against 26,938 when the clock was put on an output.
+One whole-channel conversion (wake from sleep, sample, 4.2 µs of ramp and count, controller in
+d_cosim under Icarus) takes 6.6 s of ngspice analysis time at tt, as printed by ``rusage`` in the
+function bench's own conversion run (``signoff sim signoff/lulwilk.toml function --corner tt``).
+The clock and the Gray counter run inside the co-simulated wrapper, so ngspice takes a time
+point only where an analog node or a controller output moves.
 
 The characterisation that each command bench runs first (eight ramp transients and one slow
-follower sweep of the channel) takes about 3.5 minutes of wall time with the other benches running beside it, against 90 s in the plan, because each ramp transient takes about 25 s with the separate trim and mirror units of lw_ramp at tt. A whole
-``signoff run signoff/lulwilk.toml`` took 26.5 minutes on 8 cores (200 minutes of CPU).
+follower sweep) took 49 s of wall time at tt on the schematic ramp (trim bench), against a budget
+of 90 s, and the whole function bench at tt took 91 s on the extracted ramp. Both ran beside
+other simulations.
 
-Search and conversion at each corner
-------------------------------------
-
-From ``signoff run signoff/lulwilk.toml`` (schematic, nominal devices):
-
-| Corner | Trim code | ZERO | Result for 0.49 V | Error (LSB) | Comparator delay (ns, worst) | Follower source margin (mV) |
-|---|---|---|---|---|---|---|
-| tt | 58 | 20 | 981 | 1 | 14.8 | 277 |
-| ss_cold | 115 | 21 | 982 | 2 | 16.9 | 63 |
-| ss_hot | 121 | 19 | 983 | 3 | 17.0 | 282 |
-| ff_cold | 5 | 20 | 981 | 1 | 12.0 | 293 |
-| ff_hot | 10 | 20 | 982 | 2 | 12.4 | 514 |
-
-The codes are those of the function bench's search. The comparator delay is the worst of the
-eight characterisation ramps, from the followers' crossing to the returned CMP edge, so it also
-holds the comparator's own offset divided by the ramp rate.
-
-Block currents
---------------
-
-VDDA current of each block, averaged over one mid-scale conversion from wake to done (bench
-power, tt, schematic):
-
-| Block | VDDA current (uA) |
-|---|---|
-| lw_bias | 8.36 |
-| lw_slope | 29.42 |
-| lw_sample | 0.00 |
-| lw_follower, signal | 8.13 |
-| lw_ramp | 9.51 |
-| lw_follower, replica | 8.13 |
-| lw_comp | 61.54 |
-| whole channel | 0.225 mW at 1.8 V |
+Magic writes each of lw_ramp's 752 drawn units as a device of its own. That keeps the mismatch
+of every unit, but a characterisation ramp on that netlist took 47 s at ss_hot. ``make
+extraction`` extracts the drawn block through ``signoff extract`` and then merges the units that
+share all four nets, model and size into one instance with m = mult = N
+(layout/merge_units.tcl). The kit's models draw one mismatch value with the σ of N units for such
+an instance, which is what N separate parallel units give. The merged netlist has 42 MOS
+instances and keeps every extracted capacitor, and the same ramp runs in 6.5 s with the same ramp
+voltage and comparator edge to every printed digit.
 
 Mismatch
 --------
 
-The trim bench's mismatch samples (8 fixed seeds at tt, ss_hot and ff_cold, from
-``signoff run signoff/lulwilk.toml``) kept gain errors of at most 0.56 %. The ramp slope's own
-mismatch is σ = 1.09 % at code 64 (30 samples at tt, benches/dev/slope_mismatch.sp), against a
-budget of 0.8 %, and the offset of the signal path against the ramp path is about 3.3 mV σ
-(30 seeds at tt, follower and comparator design benches with ideal bias currents), against 2.2 mV.
-Both budgets are open in signoff/pending; doc/failures.rst has the attempts.
+Every group of equal units is one instance with m = mult = N, so each group draws the σ of its N
+units. The figures below come from 30 fixed-seed samples at tt with lw_bias in circuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - σ
+     - Budget
+     - Run
+   * - Current of one trim unit, 0.42 × 10 µm at 47 nA
+     - 3.8 %
+     - 4.4 %
+     - benches/dev/unit_sigma.sp, 240 units (1 × 4 µm gave 4.6 %), schematic
+   * - Offset of the signal path against the ramp path
+     - 2.50 mV
+     - 3 mV
+     - benches/dev/offset_mismatch.sp, schematic
+   * - of which the followers and their bias sinks
+     - 2.25 mV
+     -
+     -
+   * - of which the comparator
+     - 1.11 mV
+     -
+     -
+   * - Ramp current at code 64 (σ/mean)
+     - 0.89 %
+     - 0.8 %
+     - benches/dev/slope_mismatch.sp, extracted ramp
+   * - of which lw_ramp's mirrors
+     - 0.55 %
+     -
+     -
+   * - of which lw_slope's copy of I_VR
+     - 0.35 %
+     -
+     -
+   * - of which lw_slope's OTA offset (1.92 mV)
+     - 0.27 %
+     -
+     -
+   * - of which the resistor
+     - 0.18 %
+     -
+     -
+
+The slope budget is still missed, and signoff/pending keeps it open with its attempts in
+doc/failures.rst.
+
+The fraction of channels that the trim cannot reach follows from the slope σ and the codes that
+the search keeps on the extracted ramp with nominal devices (trim bench, ``signoff sim`` with
+``--samples 0``). One code is 1/212 of the current at code 64.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code kept
+     - Margin to the end of the trim
+     - Channels beyond it at σ = 0.89 %
+   * - ss_hot
+     - 117
+     - 3.7 % to code 127
+     - under 0.01 %
+   * - ff_cold
+     - 5
+     - 3.3 % to code 0
+     - about 0.01 %
+   * - ff at 1.89 V and 85 °C, res and cap high (crossed)
+     - 120
+     - 2.6 % to code 127
+     - about 0.2 %
+   * - ss at 1.71 V and −20 °C, res and cap low (crossed)
+     - 3
+     - 2.0 % to code 0
+     - about 1.2 %
+
+The ramp capacitor's plates (21.59 µm) were sized on the extracted ramp so that the two ends sit
+within one code of an even split over these four corners. A channel beyond an end keeps code 0
+or 127 and sets CAL_FAIL.
+
+Crossed corners
+---------------
+
+benches/dev/crossed.toml adds four corners to the locked five, for ``signoff sim`` only: ss at
+1.71 V and −20 °C with res and cap low, ff at 1.89 V and 85 °C with res and cap high, ff at
+1.71 V and 85 °C with res and cap low, and ss at 1.89 V and −20 °C with res and cap high. Each
+block's shortest bench ran once at each of them (startup, wake, stability, the block design
+benches, standby at ff and 1.71 V, and the trim bench with 8 samples at the first two).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, low RC
+     - ff, high RC
+     - ff, 1.71 V
+     - ss, 1.89 V
+   * - Bias start-up (µs)
+     - 0.122
+     - 0.152
+     - 0.138
+     - 0.178
+   * - Wake-up (µs)
+     - 0.658
+     - 0.474
+     - 0.574
+     - 0.449
+   * - Phase margin of the slope loop (°)
+     - 67.7
+     - 76.1
+     - 65.3
+     - 78.2
+   * - Comparator delay, worst (ns)
+     - 10.2
+     - 14.7
+     - 10.7
+     - 13.8
+   * - Trim code kept, samples
+     - 3, 1 to 4
+     - 120, 116 to 121
+     -
+     -
+
+Start-up, wake-up, stability, the sample settling, the comparator's delay and its change, the
+ramp's trim ratios and standby (0.15 µA) all hold at the crossings. Three results were found:
+
+- At ff with high resistors and 85 °C, one mismatch sample of the trim bench did not run. Its
+  characterisation deck solved its operating point awake, and lw_bias settled in its
+  zero-current state with the start-up latch already cleared. The characterisation decks now
+  start asleep and release PD 1 ns into the run, as the controller wakes the channel. The bias
+  start-up from supply ramps and PD toggles (row bias_startup) was never affected.
+- At ss with low resistors and −20 °C, the followers' current sources keep 14 mV of saturation
+  margin at the top of the 0.81 V sweep, against 53 mV at ss_cold, because lw_bias gives about
+  57 % more current with low resistors. At 0.78 V, the top of the ramp's window, the margin is
+  48 mV. No row is missed.
+- At the same crossing the cascode bias of lw_ramp sits at 0.08 V, with its sink in triode.
+  The ramp's trim ratios are unchanged there.
+
+The phase margins above were taken with the kept lw_slope. The other figures were taken while
+lw_slope was being changed, and its slope, bias and wake-up figures did not move with it.

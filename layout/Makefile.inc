@@ -7,7 +7,7 @@ MAGIC_RC        ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # Keep the including Makefile's default goal
 lw_layout_saved_goal := $(.DEFAULT_GOAL)
 
-.PHONY: layout extraction
+.PHONY: layout extraction layout-picture
 
 layout: $(LW_LAYOUT_BUILD)/lw_ramp.gds
 extraction: $(LW_LAYOUT_BUILD)/lw_ramp.merged.spice
@@ -23,5 +23,9 @@ $(LW_LAYOUT_BUILD)/lw_ramp.gds: layout/lw_ramp.tcl layout/Makefile.inc
 $(LW_LAYOUT_BUILD)/lw_ramp.merged.spice: $(LW_LAYOUT_BUILD)/lw_ramp.gds layout/merge_units.tcl tcl/lulwilk/netlist.tcl
 	$(SIGNOFF) extract signoff/lw_ramp.toml lw_ramp --out $(LW_LAYOUT_BUILD)/extract --to $(LW_LAYOUT_BUILD)
 	tclsh layout/merge_units.tcl $(LW_LAYOUT_BUILD)/lw_ramp.spice $@
+
+# Redraw the committed picture of the layout
+layout-picture: $(LW_LAYOUT_BUILD)/lw_ramp.gds
+	$(PYTHON_EXE) layout/render.py $< doc/lw_ramp_layout.png
 
 .DEFAULT_GOAL := $(lw_layout_saved_goal)

@@ -57,9 +57,9 @@ the code that the Tcl prediction from block simulations gives with the transisto
 ## Getting started
 
 You need the sign-off command `signoff`, ngspice 45 with its d_cosim code model and the ivlng
-shim, Icarus Verilog 13, Verilator 5, Tcl 8.6 with tcllib, and the sky130A PDK under `$PDK_ROOT`.
-`.ci/run` installs Tcl, tcllib, make and patch from Debian's packages and checks that the rest is
-on the machine. `signoff` is
+shim, Icarus Verilog 13, Verilator 5, Magic 8.3, Tcl 8.6 with tcllib, and the sky130A PDK under
+`$PDK_ROOT`. `.ci/run` installs Tcl, tcllib, make and patch from Debian's packages and checks
+that the rest is on the machine. `signoff` is
 the project's sign-off: only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means
 that every failure is on the open list in signoff/pending.
 
@@ -124,11 +124,29 @@ Every control input is buffered by a sky130_fd_sc_hd__buf_2 on VDDD inside lw_ch
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and lw_channel, the top |
+| layout/ | the Magic script that draws lw_ramp, and the merge of its extracted units |
 | rtl/ | the controller, its Gray counter and the d_cosim wrapper |
 | benches/ | ngspice decks and Tcl command benches that signoff runs; benches/dev/ holds design benches |
 | tcl/lulwilk/ | the measurement package: waveforms, counts, the trim search, prediction, channel runs |
 | tests/ | tcltest suite with its cases, and the controller's testbench in tests/logic/ |
-| signoff/ | the configuration, the locked limits and the open items |
+| signoff/ | the configurations (lulwilk.toml for the channel, lw_ramp.toml for the drawn ramp), the locked limits and the open items |
 | doc/ | design review, design failures, performance notes |
 
-Design benches run with `signoff sim benches/dev/dev.toml BENCH --corner tt`.
+Design benches run with `signoff sim benches/dev/dev.toml BENCH --corner tt`, and at the crossed
+corners with `signoff sim benches/dev/crossed.toml BENCH --corner NAME`.
+
+## Layout
+
+lw_ramp is drawn by layout/lw_ramp.tcl in Magic from the kit's device generators. The NMOS units
+of the reference diode, the base, the trim bits and the dummies form one common-centroid array,
+the boost-stop and cascode-bias units sit in rows of their own, the PMOS sum and output units are
+interdigitated, and C_R is four MIM plates above the array. `make layout` writes
+build/layout/lw_ramp.gds, and `make extraction` extracts it through `signoff extract` and merges
+its parallel units into instances with m and mult for simulation. signoff/lw_ramp.toml holds the
+drawn block to DRC, LVS and its wake-up, and every bench of signoff/lulwilk.toml simulates the
+extracted ramp.
+
+![lw_ramp layout](doc/lw_ramp_layout.png)
+
+The picture is drawn by `make layout-picture` (layout/render.py with KLayout's Python module in
+`$PYTHON_EXE`).
