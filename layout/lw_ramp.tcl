@@ -362,21 +362,10 @@ set dummy_n {unit_n VSS VSS VSS 1}
 set dummy_p {unit_p VDDA VDDA VDDA 1}
 set unit_gap [expr {11300 - 10580}]
 set dummy_row [lrepeat [expr {$columns + 2}] $dummy_n]
-set y [row n $y $dummy_row $unit_gap VSS]
-for {set r 0} {$r < $unit_rows} {incr r} {
-    set items [list $dummy_n]
-    for {set c 0} {$c < $columns} {incr c} {
-        set group [dict get $grid $r,$c]
-        if {$group eq "dummy"} {
-            lappend items $dummy_n
-        } else {
-            lappend items [list unit_n VSS [dict get $group_nets $group] IREF 0]
-        }
-    }
-    lappend items $dummy_n
-    set y [row n [expr {$y + 400}] $items $unit_gap VSS 1]
-}
-foreach groups $side_rows {
+
+# Turn a row of group names into units, with a dummy at each end
+proc unit_items {groups} {
+    global dummy_n group_nets
     set items [list $dummy_n]
     foreach group $groups {
         if {$group eq "dummy"} {
@@ -386,7 +375,19 @@ foreach groups $side_rows {
         }
     }
     lappend items $dummy_n
-    set y [row n [expr {$y + 400}] $items $unit_gap VSS 1]
+    return $items
+}
+
+set y [row n $y $dummy_row $unit_gap VSS]
+for {set r 0} {$r < $unit_rows} {incr r} {
+    set groups {}
+    for {set c 0} {$c < $columns} {incr c} {
+        lappend groups [dict get $grid $r,$c]
+    }
+    set y [row n [expr {$y + 400}] [unit_items $groups] $unit_gap VSS 1]
+}
+foreach groups $side_rows {
+    set y [row n [expr {$y + 400}] [unit_items $groups] $unit_gap VSS 1]
 }
 set y [row n [expr {$y + 400}] $dummy_row $unit_gap VSS]
 
