@@ -153,7 +153,7 @@ benches, standby at ff and 1.71 V, and the trim bench with 8 samples at the firs
      - 13.8
    * - Trim code kept, samples
      - 3, 1 to 4
-     - 120, 116 to 121
+     - 120, 116 to 121 (after the fix below)
      -
      -
 
@@ -163,8 +163,9 @@ ramp's trim ratios and standby (0.15 µA) all hold at the crossings. Three resul
 - At ff with high resistors and 85 °C, one mismatch sample of the trim bench did not run. Its
   characterisation deck solved its operating point awake, and lw_bias settled in its
   zero-current state with the start-up latch already cleared. The characterisation decks now
-  start asleep and release PD 1 ns into the run, as the controller wakes the channel. The bias
-  start-up from supply ramps and PD toggles (row bias_startup) was never affected.
+  start asleep and release PD 1 ns into the run, as the controller wakes the channel, and all 8
+  samples then ran, with codes 116 to 121 and gain errors of at most 0.44 %. The bias start-up
+  from supply ramps and PD toggles (row bias_startup) was never affected.
 - At ss with low resistors and −20 °C, the followers' current sources keep 14 mV of saturation
   margin at the top of the 0.81 V sweep, against 53 mV at ss_cold, because lw_bias gives about
   57 % more current with low resistors. At 0.78 V, the top of the ramp's window, the margin is
