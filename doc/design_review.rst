@@ -161,8 +161,13 @@ signoff/pending.
      - The prediction takes each comparator delay from a ramp at a different code, so a delay
        that scales with 1/slope does not cancel in ref − zero.
      - serious
-     - Comparator delay taken at one slope in the characterisation that feeds the model.
-     - Waiting: model_channel.
+     - The characterisation takes every comparator delay point from conversions of the same
+       channel deck at code 127, so the offset part of the delay is the same for the zero
+       and the reference. An ss_hot sample whose kept code read 0.78 % of gain error with the
+       old delays reads 0.33 %, and the worst of 8 samples there fell to 0.33 %.
+     - tests/channel.test (delay-point*); rows gain_error_mismatch and
+       gain_error_mismatch_ends. The model's own test with a synthetic comparator offset
+       waits on model_channel.
    * - 15
      - The channel runs' measurement code had no tests. Reversing the edge comparison,
        dropping the zero-overflow term of a search pair or disabling the done check each

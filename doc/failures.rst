@@ -155,3 +155,16 @@ corner:
 On the extracted ramp the same bench gives 0.89 % (lw_ramp's mirrors 0.55 %, the copy 0.35 %,
 the offset 1.92 mV or 0.27 %, the resistor 0.18 %). The budget stays open. The next step is a
 larger output mirror in lw_ramp, whose sum line then loads the wake-up.
+
+Gain error of one ss_hot sample
+-------------------------------
+
+In the first whole run with the enlarged slope copy, one of the 8 mismatch samples at ss_hot kept
+a code with 0.78 % of gain error, against 0.75 % in the row gain_error_mismatch_ends. The
+prediction put the zero 3 counts high and the reference 2 counts low. Its comparator delay points
+came from the eight characterisation ramps, each at a different code, and this sample's
+comparator offset gave delays from 43 ns at the zero (slope 0.7 of nominal) to 31 ns at the
+reference (slope 1.0), while at the kept code both are nearly equal. The delay points are now
+taken from four conversions of the same deck at code 127 (0.25, 0.42, 0.58 and 0.74 V held),
+and the sample reads 0.33 %. A first try that put four channels side by side in one deck made
+the prediction worse, because each channel instance draws its own mismatch.

@@ -174,3 +174,45 @@ test outcome-awake {a channel whose PD starts low fails} -body {
 test outcome-faulty {a log that stopped on its time step fails on its values too} -body {
     ::lulwilk::channel::outcome stopped [log_text cosim_timestep.log]
 } -returnCodes error -match glob -result {the log prints no *}
+
+# A delay record: the replica follower rises through the signal follower's level,
+# and the comparator answers a known delay later
+proc delay_wave {level slope delay {fires 1}} {
+    set release [::lulwilk::channel::release_time]
+    set times {}
+    for {set step -20} {$step <= 400} {incr step} {
+        lappend times [expr {$release + $step * 0.5e-9}]
+    }
+    set edge [expr {$release + 0.1 / $slope + $delay}]
+    set columns [dict create time $times]
+    dict set columns v(xch.vf_sig) [lmap t $times {expr {$level}}]
+    dict set columns v(xch.vf_ramp) [lmap t $times {expr {$level - 0.1 + $slope * ($t - $release)}}]
+    dict set columns v(cmp) [lmap t $times {expr {$fires ? 1.8 * min(1.0, max(0.0, ($t - $edge) / 1e-9 + 0.5)) : 0.0}}]
+    return [dict create names {time v(xch.vf_sig) v(xch.vf_ramp) v(cmp)} column $columns]
+}
+
+test delay-point {the delay runs from the followers' crossing to the edge, at the signal level} -setup {
+    supply_set 1.8
+} -body {
+    lassign [::lulwilk::channel::delay_point [delay_wave 1.2 2e6 5e-9] $release] common delay
+    list [format %.3f $common] [format %.2f [expr {$delay * 1e9}]]
+} -cleanup {
+    supply_restore
+} -result {1.200 5.00}
+
+test delay-point-slow {a slower ramp moves the crossing, not the delay} -setup {
+    supply_set 1.8
+} -body {
+    lassign [::lulwilk::channel::delay_point [delay_wave 1.0 1e6 15e-9] $release] common delay
+    list [format %.3f $common] [format %.2f [expr {$delay * 1e9}]]
+} -cleanup {
+    supply_restore
+} -result {1.000 15.00}
+
+test delay-point-no-edge {a comparator that never fires fails} -setup {
+    supply_set 1.8
+} -body {
+    ::lulwilk::channel::delay_point [delay_wave 1.0 1e6 15e-9 0] $release
+} -cleanup {
+    supply_restore
+} -returnCodes error -match glob -result "*never fired*"

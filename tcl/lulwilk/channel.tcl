@@ -14,6 +14,8 @@ namespace eval ::lulwilk::channel {
     variable step 5n
     variable probes {v(xch.ramp) v(xch.vhold) v(xch.vf_sig) v(xch.vf_ramp) v(cmp)}
     variable followerSources {xfsig xframp}
+    variable delayCode 127
+    variable delayLevels {0.25 0.42 0.58 0.74}
 }
 
 # Release time of the ramp: wake, then the hold cycles
@@ -170,6 +172,39 @@ proc ::lulwilk::channel::count {name code select level} {
     return [::lulwilk::count::from_crossing [edge $wave $release] $release]
 }
 
+# Comparator delay from the followers' crossing to the returned edge, as a
+# {common delay} pair, where common is the signal follower's level
+proc ::lulwilk::channel::delay_point {wave release} {
+    set times [::lulwilk::wave::column $wave time]
+    set signal [::lulwilk::wave::column $wave v(xch.vf_sig)]
+    set replica [::lulwilk::wave::column $wave v(xch.vf_ramp)]
+    set difference [lmap a $replica b $signal {expr {$a - $b}}]
+    set cross [::lulwilk::wave::crossing $times $difference 0 rise $release]
+    set edge [edge $wave $release]
+    if {$edge eq "none"} {
+        error "the comparator never fired"
+    }
+    set common [::lulwilk::predict::interpolate [lmap t $times v $signal {list $t $v}] $cross]
+    return [list $common [expr {$edge - $cross}]]
+}
+
+# Comparator delay against common mode, every point taken at one code.
+# The offset part of the delay scales with 1/slope, and it cancels in ref - zero
+# only if both are taken at one slope. The code is the top one, whose ramp passes
+# the top level inside the window at every corner. Each point is a conversion of
+# the same channel deck, so a mismatch sample keeps its draws.
+proc ::lulwilk::channel::delays {code levels} {
+    set release [release_time]
+    set found {}
+    foreach level $levels {
+        set name delay[format %.0f [expr {$level * 1e3}]]
+        set point [delay_point [convert $name $code s_sig $level] $release]
+        puts [format "%s: comparator delay %.2f ns at %.3f V (code %d)" $name [expr {[lindex $point 1] * 1e9}] [lindex $point 0] $code]
+        lappend found $point
+    }
+    return [lsort -real -index 0 $found]
+}
+
 # Follower transfer curves: the held level and the reset level ramped together.
 # A slow transient after the wake stands in for a DC sweep, whose start-up latches
 # make every point a gmin-stepping search.
@@ -249,11 +284,13 @@ proc ::lulwilk::channel::followers {} {
     return $curves
 }
 
-# Ramps at code 0 and each bit alone, each with a held level for a delay point
+# Ramps at code 0 and each bit alone, each with a held level, then the comparator
+# delay at one code
 proc ::lulwilk::channel::characterise {} {
+    variable delayCode
+    variable delayLevels
     set release [release_time]
     set ramps [dict create]
-    set delays {}
     set held {}
     set levels {0 0.25 1 0.30 2 0.35 4 0.40 8 0.45 16 0.50 32 0.55 64 0.60}
     foreach {code level} $levels {
@@ -261,23 +298,12 @@ proc ::lulwilk::channel::characterise {} {
         set times [::lulwilk::wave::column $wave time]
         dict set ramps $code [list $times [::lulwilk::wave::column $wave v(xch.ramp)]]
 
-        # Comparator delay from the followers' crossing to the returned edge
-        set signal [::lulwilk::wave::column $wave v(xch.vf_sig)]
-        set replica [::lulwilk::wave::column $wave v(xch.vf_ramp)]
-        set difference [lmap a $replica b $signal {expr {$a - $b}}]
-        set cross [::lulwilk::wave::crossing $times $difference 0 rise $release]
-        set edge [edge $wave $release]
-        if {$edge eq "none"} {
-            error "ramp$code: the comparator never fired for $level V"
-        }
-        set common [::lulwilk::predict::interpolate [lmap t $times v $signal {list $t $v}] $cross]
-        lappend delays [list $common [expr {$edge - $cross}]]
-
         # Held level against the input, after the hold step
         set hold [::lulwilk::predict::interpolate [lmap t $times v [::lulwilk::wave::column $wave v(xch.vhold)] {list $t $v}] $release]
         lappend held [list $level $hold]
-        puts [format "ramp%d: level %.3f V held %.5f V delay %.2f ns at %.3f V" $code $level $hold [expr {($edge - $cross) * 1e9}] $common]
+        puts [format "ramp%d: level %.3f V held %.5f V" $code $level $hold]
     }
+    set delays [delays $delayCode $delayLevels]
     lassign [followers] fsig framp margin
     puts [format "follower current sources: least saturation margin %.1f mV (%s)" [expr {[lindex $margin 1] * 1e3}] [lindex $margin 0]]
 
@@ -290,7 +316,7 @@ proc ::lulwilk::channel::characterise {} {
         }
     }
     set path [extend $path $fsig]
-    set model [::lulwilk::predict::model $ramps $release $path $framp [lsort -real -index 0 $delays]]
+    set model [::lulwilk::predict::model $ramps $release $path $framp $delays]
     dict set model margin [lindex $margin 1]
     return $model
 }
