@@ -29,6 +29,120 @@ an instance, which is what N separate parallel units give. The merged netlist ha
 instances and keeps every extracted capacitor, and the same ramp runs in 6.5 s with the same ramp
 voltage and comparator edge to every printed digit.
 
+Search and conversion at each corner
+------------------------------------
+
+From the function bench of ``signoff run signoff/lulwilk.toml`` in ``.ci/run`` on commit f175dd0
+(extracted ramp, nominal devices):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trim code
+     - ZERO
+     - Result for 0.49 V
+     - Error (LSB)
+     - Comparator delay, worst (ns)
+     - Follower source margin (mV)
+   * - tt
+     - 56
+     - 24
+     - 979
+     - 1
+     - 11.6
+     - 276
+   * - ss_cold
+     - 106
+     - 24
+     - 984
+     - 4
+     - 16.3
+     - 53
+   * - ss_hot
+     - 117
+     - 22
+     - 981
+     - 1
+     - 16.7
+     - 271
+   * - ff_cold
+     - 5
+     - 24
+     - 980
+     - 0
+     - 9.9
+     - 300
+   * - ff_hot
+     - 12
+     - 24
+     - 980
+     - 0
+     - 10.2
+     - 523
+
+The comparator delay is the worst of the four delay points that the characterisation takes at
+code 127, from the followers' crossing to the returned CMP edge.
+
+Block currents
+--------------
+
+VDDA current of each block, averaged from the trigger to done over one conversion that starts
+asleep (bench power, tt, same run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - VDDA current (µA)
+   * - lw_bias
+     - 8.37
+   * - lw_slope
+     - 30.31
+   * - lw_sample
+     - 0.00
+   * - lw_follower, signal
+     - 8.20
+   * - lw_ramp
+     - 12.53
+   * - lw_follower, replica
+     - 8.20
+   * - lw_comp
+     - 61.43
+   * - whole channel
+     - 0.232 mW at 1.8 V
+
+CI time
+-------
+
+``.ci/run`` on a clean clone of commit f175dd0, with an empty HOME, took 13 min 45 s of wall time
+on 8 cores and 89 CPU-minutes (86 user, 3 system). Nearly all of it is the command benches, each
+of which characterises the channel first. Summed over their runs, from each run folder's first
+to last file:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Time (s)
+   * - trim (5 corners, 8 samples at tt, ss_hot and ff_cold)
+     - 29
+     - 2873
+   * - function (5 corners, 8 samples at ss_cold)
+     - 13
+     - 1440
+   * - convert (5 corners)
+     - 5
+     - 646
+   * - wake, startup, stability, noise, standby and power
+     - 22
+     - 69
+
+The planted faults took another minute, and signoff/lw_ramp.toml (DRC, LVS, extraction, wake-up
+at five corners and its fault) about two. On a 2-core machine the same run needs about 45 to 50
+minutes, inside CI's 120.
+
 Mismatch
 --------
 

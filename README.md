@@ -22,37 +22,41 @@ less the zero count, and every analog block sleeps between triggers.
 
 ## Results
 
-The table is `spec/table.md` of `signoff run signoff/lulwilk.toml` on the circuits of commit
-ebc454e (20 December 2026, verdict SIGNOFF OPEN), with a column for the source of each figure. Every
-block was simulated from its schematic netlist on transistors; nothing is drawn yet. Worst is the
-worst value over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot (and the mismatch samples,
-where a row has them). The open rows and their reasons are in signoff/pending.
+The table is `spec/table.md` of `signoff run signoff/lulwilk.toml` in `.ci/run` on a clean clone
+of commit f175dd0 (21 December 2026, verdict SIGNOFF OPEN; signoff/lw_ramp.toml SIGNOFF PASS),
+with a column for the source of each figure. lw_ramp is simulated from its extracted layout, with
+its parallel units merged, and every other block from its schematic netlist, all on
+transistors. Worst is the worst value over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot
+(and the mismatch samples, where a row has them). The open rows and their reasons are in
+signoff/pending.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Wake-up to 1 % of final | ≤ 1.5 us | 0.959 us | ss_cold | transistors, schematic | met |
-| Wake-up, stretch | ≤ 0.8 us | 0.959 us | ss_cold | transistors, schematic | missed (stretch) |
-| Ramp gain error after the search | ≤ 0.75 % | 0.333 % | ss_hot | transistors, schematic | met |
-| Ramp gain error, 8 mismatch samples at tt | ≤ 0.75 % | 0.333 % | tt sample 5 | transistors, schematic | met |
-| Ramp gain error, 8 mismatch samples at ss_hot and ff_cold (project's own row) | ≤ 0.75 % | 0.556 % | ss_hot sample 2 | transistors, schematic | met |
-| Conversion of 0.05 V above zero | ≤ 6 LSB | 1 LSB | ff_hot | transistors, schematic | met |
-| Conversion of 0.25 V above zero | ≤ 6 LSB | 1 LSB | ss_cold | transistors, schematic | met |
-| Conversion of 0.45 V above zero | ≤ 6 LSB | 3 LSB | ss_hot | transistors, schematic | met |
+| Wake-up to 1 % of final | ≤ 1.5 us | 0.775 us | ss_hot | extracted ramp, schematic bias and slope | met |
+| Wake-up, stretch | ≤ 0.8 us | 0.775 us | ss_hot | extracted ramp, schematic bias and slope | met (stretch) |
+| Ramp gain error after the search | ≤ 0.75 % | 0.444 % | ss_cold | extracted ramp, schematic blocks | met |
+| Ramp gain error, 8 mismatch samples at tt | ≤ 0.75 % | 0.444 % | tt sample 8 | extracted ramp, schematic blocks | met |
+| Ramp gain error, 8 mismatch samples at ss_hot and ff_cold (project's own row) | ≤ 0.75 % | 0.333 % | ss_hot sample 2 | extracted ramp, schematic blocks | met |
+| Conversion of 0.05 V above zero | ≤ 6 LSB | 1 LSB | tt | extracted ramp, schematic blocks | met |
+| Conversion of 0.25 V above zero | ≤ 6 LSB | 2 LSB | ss_cold | extracted ramp, schematic blocks | met |
+| Conversion of 0.45 V above zero | ≤ 6 LSB | 4 LSB | ss_cold | extracted ramp, schematic blocks | met |
 | INL over the 0.49 V span | ≤ 1.5 LSB | | | model, not built | open |
 | INL, stretch | ≤ 0.75 LSB | | | model, not built | not measured (stretch) |
-| Input-referred noise, estimate from .noise | ≤ 0.35 mV | 0.208 mV | ff_hot | transistors, schematic | met |
-| Active power of the analog blocks, tt | ≤ 0.6 mW | 0.225 mW | tt | transistors, schematic | met |
-| Standby current, PD high, ff_hot | ≤ 2 uA | 0.150 uA | ff_hot | transistors, schematic | met |
-| Prediction against transistors at 0.25 V above zero | ≤ 2 LSB | 2 LSB | ss_cold | Tcl prediction from block runs against transistors | met |
-| Wake from standby and convert 0.49 V above zero, tt | ≤ 6 LSB | 1 LSB | tt | transistors, schematic | met |
-| Wake from standby and convert 0.49 V above zero | ≤ 6 LSB | 3 LSB | ss_hot | transistors, schematic | met |
-| Phase margin of the slope reference loop | ≥ 60° | 68.9° | ff_hot | transistors, schematic | met |
-| Bias start-up from zero current | ≤ 5 us | 0.141 us | ss_hot | transistors, schematic | met |
+| Input-referred noise, estimate from .noise from 1 Hz | ≤ 0.35 mV | 0.206 mV | ff_hot | schematic | met |
+| Active power of the analog blocks, tt | ≤ 0.6 mW | 0.232 mW | tt | extracted ramp, schematic blocks | met |
+| Standby current, PD high, ff_hot | ≤ 2 uA | 0.206 uA | ff_hot | extracted ramp, schematic blocks | met |
+| Model against transistors at 0.25 V above zero | ≤ 2 LSB | | | model, not built | open |
+| Wake from standby and convert 0.49 V above zero, tt | ≤ 6 LSB | 1 LSB | tt | extracted ramp, schematic blocks | met |
+| Wake from standby and convert 0.49 V above zero | ≤ 6 LSB | 4 LSB | ss_cold | extracted ramp, schematic blocks | met |
+| The same, 8 mismatch samples at ss_cold (project's own row) | ≤ 6 LSB | 5 LSB | ss_cold sample 8 | extracted ramp, schematic blocks | met |
+| Phase margin of the slope reference loop | ≥ 60° | 63.5° | ff_hot | extracted ramp, schematic slope | met |
+| Bias start-up from zero current | ≤ 5 us | 0.189 us | ss_cold | schematic | met |
 | Controller bench failures, reset unknowns | 0 | | | logic bench, not built | open |
 | Controller flow: violations, setup and hold slack | 0, ≥ 0 ns | | | flow, not run | open |
 
-The prediction row stands for the model's agreement row until the model is built: it compares
-the code that the Tcl prediction from block simulations gives with the transistor code.
+Until the model is built, the convert bench prints the agreement of the Tcl prediction from
+block simulations with the transistor code at 0.25 V as prediction_agree_lsb (worst 2 LSB, at
+ss_hot and ff_hot in the same run). It does not stand in for the model's row.
 
 ## Getting started
 
