@@ -10,15 +10,16 @@ Simulation time
 ---------------
 
 One whole-channel conversion (wake from sleep, sample, 4.2 µs of ramp and count, controller in
-d_cosim under Icarus) takes 6.6 s of ngspice analysis time at tt, as printed by ``rusage`` in the
-function bench's own conversion run (``signoff sim signoff/lulwilk.toml function --corner tt``).
+d_cosim under Icarus) takes 6.6 s of ngspice analysis time at tt alone on the machine, as printed
+by ``rusage`` in the function bench's own conversion run (``signoff sim signoff/lulwilk.toml
+function --corner tt``), and 9.1 s in the clean-clone run below, beside the other benches.
 The clock and the Gray counter run inside the co-simulated wrapper, so ngspice takes a time
 point only where an analog node or a controller output moves.
 
-The characterisation that each command bench runs first (eight ramp transients and one slow
-follower sweep) took 49 s of wall time at tt on the schematic ramp (trim bench), against a budget
-of 90 s, and the whole function bench at tt took 91 s on the extracted ramp. Both ran beside
-other simulations.
+The characterisation that each command bench runs first (eight ramp transients, four comparator
+delay points at code 127 and one slow follower sweep) takes 71 s of wall time at tt on the
+extracted ramp alone on the machine (trim bench, ``signoff sim``), against a budget of 90 s, and
+took 95 s in the clean-clone run below, beside the other benches.
 
 Magic writes each of lw_ramp's 752 drawn units as a device of its own. That keeps the mismatch
 of every unit, but a characterisation ramp on that netlist took 47 s at ss_hot. ``make
@@ -140,8 +141,8 @@ to last file:
      - 69
 
 The planted faults took another minute, and signoff/lw_ramp.toml (DRC, LVS, extraction, wake-up
-at five corners and its fault) about two. On a 2-core machine the same run needs about 45 to 50
-minutes, inside CI's 120.
+at five corners and its fault) about two. The run was not repeated on 2 cores. From its CPU time
+it would take about 45 to 50 minutes there, inside CI's 120.
 
 Mismatch
 --------
