@@ -1,5 +1,11 @@
 lulwilk wake from power-down
 
+* schematic blocks, for the drawn ramp's own configuration
+.include ../cells/lw_bias.spice
+.include ../cells/lw_slope.spice
+.include ../cells/lw_follower.spice
+.include ../cells/lw_comp.spice
+
 * supplies
 vdda vdda 0 {vdd}
 
