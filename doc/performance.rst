@@ -117,7 +117,8 @@ CI time
 -------
 
 ``.ci/run`` on a clean clone of commit f175dd0, with an empty HOME, took 13 min 45 s of wall time
-on 8 cores and 89 CPU-minutes (86 user, 3 system). Nearly all of it is the command benches, each
+on 8 cores and 89 CPU-minutes (86 user, 3 system). The same run on commit 9ea98b7 took 15 min
+35 s and 100 CPU-minutes, with the same table of results. Nearly all of it is the command benches, each
 of which characterises the channel first. Summed over their runs, from each run folder's first
 to last file:
 

@@ -24,6 +24,7 @@ less the zero count, and every analog block sleeps between triggers.
 
 The table is `spec/table.md` of `signoff run signoff/lulwilk.toml` in `.ci/run` on a clean clone
 of commit f175dd0 (21 December 2026, verdict SIGNOFF OPEN; signoff/lw_ramp.toml SIGNOFF PASS),
+and the same run on commit 9ea98b7 gave the same table,
 with a column for the source of each figure. lw_ramp is simulated from its extracted layout, with
 its parallel units merged, and every other block from its schematic netlist, all on
 transistors. Worst is the worst value over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot
