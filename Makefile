@@ -7,9 +7,10 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all test check convert clean
 
-all: cosim extraction
+all: cosim model extraction
 
 include rtl/Makefile.inc
+include model/Makefile.inc
 include layout/Makefile.inc
 
 # Measurement tests
@@ -30,3 +31,4 @@ convert: all
 
 clean:
 	rm -rf build spec
+

@@ -11,10 +11,11 @@ set sleepLimit 2.0
 
 set calibration [::lulwilk::channel::calibrate]
 set code [dict get $calibration code]
-set zeroWord [::lulwilk::channel::zero_word $code]
+set pedestal [dict get $calibration pedestal]
+set zeroWord [dict get $calibration zero]
 
 # The channel sleeps for 2 us, wakes on its trigger and converts
-set conversion [::lulwilk::channel::cosim function $code $zeroWord 0 [expr {$zeroLevel + $above}] 2e-6]
+set conversion [::lulwilk::channel::cosim function $code $zeroWord $pedestal 0 [expr {$zeroLevel + $above}] 2e-6]
 if {[dict get $conversion ovf]} {
     puts "the conversion overflowed"
 }
@@ -22,7 +23,6 @@ set result [dict get $conversion result]
 set sleep [expr {[dict get $conversion sleep_current] * 1e6}]
 
 ::lulwilk::channel::report $calibration
-puts "zero_word = $zeroWord"
 puts "result = $result"
 puts [format "sleep_ua = %.4g" $sleep]
 puts [format "error_lsb = %.1f" [expr {abs($result - $above / $lsb)}]]

@@ -27,7 +27,7 @@ RRST vrst_s vrst 200
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/lw_cosim.vvp"] delay=10p
 actrl [d_rst_n d_trig d_low d_low d_low d_cmp
 + d_write d_one d_low d_low d_low d_low d_low d_low
-+ d_write d_low d_low d_low d_low d_low d_one d_low d_low d_low d_one
++ d_write d_low d_low d_low d_low d_low d_low d_one d_low d_low d_low d_one
 + d_low d_low]
 + [d_pd d_ramp_rst d_s_sig d_s_zero d_s_ref d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0
 + d_done d_busy d_ovf d_missed d_cal_done d_cal_fail

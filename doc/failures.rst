@@ -168,3 +168,24 @@ reference (slope 1.0), while at the kept code both are nearly equal. The delay p
 taken from four conversions of the same deck at code 127 (0.25, 0.42, 0.58 and 0.74 V held),
 and the sample reads 0.33 %. A first try that put four channels side by side in one deck made
 the prediction worse, because each channel instance draws its own mismatch.
+
+Model counts three early
+------------------------
+
+The first model run at tt kept the same code as the transistors (56) and the same gain, but every
+count came 3 early (43 against 46 for the zero level at PEDESTAL = 0). Two causes added up. The
+delay points ran from the crossing of the running followers, while the model finds the meeting
+from the followers' static curves, and the two differ by about 0.7 mV at the slope in use. The
+delay also holds a part that scales with 1/slope (the comparator's overdrive, 0.83 mV), which a
+delay taken at code 127 alone misses at slower codes. Each delay point now runs from the static
+meeting, and the characterisation takes the offset from the code-0 ramp against code 127 at the
+zero level, which the model adds as offset/slope at the code in use. The model then reproduces
+the counts of all eight characterisation ramps exactly (model_check_lsb = 0 at tt).
+
+Wake time from a ringing current
+--------------------------------
+
+The first wake time taken from the ramp current in VRST never settled within 1 %. The
+characterisation decks integrate with the trapezoidal rule, which makes a source's current
+alternate by about ±0.2 µA from one time step to the next around the 0.52 µA of the ramp. Each
+sample is now averaged with the next before the settling is found (0.74 µs at tt).

@@ -5,7 +5,7 @@ namespace import ::tcltest::*
 package require lulwilk
 
 set cases [file join [file dirname [file normalize [info script]]] cases]
-set names {result_word raw_word ovf_flag done_flag sleep_current pd_start}
+set names {result_done raw_ovf raw_data9 raw_data3 sleep_current pd_start}
 
 proc log_text {name} {
     set channel [open [file join $::cases $name] r]
@@ -18,23 +18,23 @@ proc log_text {name} {
 test values-good {a good log gives every value asked for} {
     set values [::lulwilk::spice::values [log_text cosim_good.log] $names]
     lmap name $names {dict get $values $name}
-} {9.810000e+02 1.001000e+03 0.000000e+00 1.000000e+00 -2.27915E-09 1}
+} {1.000000e+00 0.000000e+00 1.000000e+00 1.000000e+00 -1.206E-08 1}
 
 test values-only-asked {names not asked for stay out} {
-    dict keys [::lulwilk::spice::values [log_text cosim_good.log] {done_flag raw_word}]
-} {raw_word done_flag}
+    dict keys [::lulwilk::spice::values [log_text cosim_good.log] {raw_ovf result_done}]
+} {result_done raw_ovf}
 
 test values-case {a name asked for in capitals is found} {
-    dict get [::lulwilk::spice::values [log_text cosim_good.log] {RAW_WORD}] raw_word
-} 1.001000e+03
+    dict get [::lulwilk::spice::values [log_text cosim_good.log] {RAW_DATA9}] raw_data9
+} 1.000000e+00
 
 test values-missing {a value the log never prints fails} -body {
     ::lulwilk::spice::values [log_text cosim_missing.log] $names
-} -returnCodes error -result {the log prints no raw_word}
+} -returnCodes error -result {the log prints no raw_data3}
 
 test values-garbled {text where a number should be fails} -body {
     ::lulwilk::spice::values [log_text cosim_garbled.log] $names
-} -returnCodes error -result {raw_word reads 'nan', which is not a number}
+} -returnCodes error -result {raw_data3 reads 'nan', which is not a number}
 
 test values-empty {a name with nothing after its sign fails} -body {
     ::lulwilk::spice::values "raw_word = \nraw_word = 988" {raw_word}
@@ -46,7 +46,7 @@ test values-repeat-same {a name printed by meas and echo with one value reads on
 
 test values-repeat-different {a name printed with two different values fails} -body {
     ::lulwilk::spice::values [log_text cosim_repeat.log] $names
-} -returnCodes error -result {raw_word is printed twice with different values, 1.001000e+03 and 1000}
+} -returnCodes error -result {raw_data3 is printed twice with different values, 1.000000e+00 and 0}
 
 test values-repeat-reversed {the same pair of values in the other order fails too} -body {
     ::lulwilk::spice::values "raw_word = 987\nraw_word = 9.880000e+02" {raw_word}

@@ -10,7 +10,7 @@ lw_cosim smoke test, one conversion of the controller in d_cosim
 .model controller d_cosim simulation="ivlng" sim_args=["build/rtl/lw_cosim.vvp"] delay=10p
 actrl [d_rst_n d_trig d_low d_low d_low d_cmp
 +      d_write d_one d_low d_low d_one d_low d_one d_one
-+      d_write d_low d_low d_low d_low d_low d_one d_low d_low d_low d_one
++      d_write d_low d_low d_low d_low d_low d_low d_one d_low d_low d_low d_one
 +      d_low d_read]
 +     [d_pd d_ramp_rst d_s_sig d_s_zero d_s_ref
 +      d_trim6 d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0

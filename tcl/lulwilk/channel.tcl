@@ -4,10 +4,10 @@ namespace eval ::lulwilk::channel {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable wakeCycles 375
     variable holdCycles 2
-    variable resultCycles 3
+    variable resultCycles 4
     variable period $::lulwilk::count::period
     variable wake [expr {$wakeCycles * $period}]
-    variable window [expr {($::lulwilk::count::pedestal + $::lulwilk::count::window + $resultCycles) * $period}]
+    variable window [expr {(127 + $::lulwilk::count::window + $resultCycles) * $period}]
     variable zeroLevel 0.25
     variable refLevel 0.70
     variable resetLevel 0.23
@@ -16,6 +16,9 @@ namespace eval ::lulwilk::channel {
     variable followerSources {xfsig xframp}
     variable delayCode 127
     variable delayLevels {0.25 0.42 0.58 0.74}
+    variable rampStep 1e-9
+    variable pdFall 1e-9
+    variable wakeCode 64
 }
 
 # Release time of the ramp: wake, then the hold cycles
@@ -90,9 +93,10 @@ proc ::lulwilk::channel::instance {} {
 }
 
 # One analog conversion: wake with a switch closed, hold, release the ramp
-proc ::lulwilk::channel::conversion_deck {code select level dataPath} {
+proc ::lulwilk::channel::conversion_deck {code select level dataPath {extra {}}} {
     variable wake
     variable window
+    set probes [concat $::lulwilk::channel::probes $extra]
     set release [release_time]
     set stop [expr {$release + $window}]
     set switches {}
@@ -111,11 +115,11 @@ proc ::lulwilk::channel::conversion_deck {code select level dataPath} {
         [instance] \
         "" \
         ".control" \
-        "save [join $::lulwilk::channel::probes { }]" \
+        "save [join $probes { }]" \
         "tran $::lulwilk::channel::step [format %.4fn [expr {$stop * 1e9}]]" \
         "set wr_singlescale" \
         "set wr_vecnames" \
-        "wrdata $dataPath [join $::lulwilk::channel::probes { }]" \
+        "wrdata $dataPath [join $probes { }]" \
         ".endc" \
         ".end"] \n]
 }
@@ -157,52 +161,99 @@ proc ::lulwilk::channel::supply {} {
 }
 
 # Run one analog conversion and return its wave
-proc ::lulwilk::channel::convert {name code select level} {
+proc ::lulwilk::channel::convert {name code select level {extra {}}} {
     lassign [::lulwilk::spice::inputs] header netlist folder
     set data [file join $folder $name.dat]
     file delete $data
-    ::lulwilk::spice::run $folder $name [conversion_deck $code $select $level $data]
+    ::lulwilk::spice::run $folder $name [conversion_deck $code $select $level $data $extra]
     return [::lulwilk::wave::read $data]
 }
 
 # Count of one analog conversion, counted at 4 ns in Tcl
-proc ::lulwilk::channel::count {name code select level} {
+proc ::lulwilk::channel::count {name code pedestal select level} {
     set release [release_time]
     set wave [convert $name $code $select $level]
-    return [::lulwilk::count::from_crossing [edge $wave $release] $release]
+    return [::lulwilk::count::from_crossing [edge $wave $release] $release $pedestal]
 }
 
-# Comparator delay from the followers' crossing to the returned edge, as a
-# {common delay} pair, where common is the signal follower's level
-proc ::lulwilk::channel::delay_point {wave release} {
+# Comparator delay of one conversion as {common delay slope}: from the time at
+# which the static follower curves say that the followed ramp meets the followed
+# sample, to the returned edge. common is the followed sample's level and slope the
+# followed ramp's slope there, in V/s. Measured against the static curves, the
+# delay also takes up whatever the curves miss in the running channel, as the
+# model uses them.
+proc ::lulwilk::channel::delay_point {wave release level signal replica} {
     set times [::lulwilk::wave::column $wave time]
-    set signal [::lulwilk::wave::column $wave v(xch.vf_sig)]
-    set replica [::lulwilk::wave::column $wave v(xch.vf_ramp)]
-    set difference [lmap a $replica b $signal {expr {$a - $b}}]
-    set cross [::lulwilk::wave::crossing $times $difference 0 rise $release]
+    set ramp [::lulwilk::wave::column $wave v(xch.ramp)]
     set edge [edge $wave $release]
     if {$edge eq "none"} {
         error "the comparator never fired"
     }
-    set common [::lulwilk::predict::interpolate [lmap t $times v $signal {list $t $v}] $cross]
-    return [list $common [expr {$edge - $cross}]]
+    set common [::lulwilk::curve::interpolate $signal $level]
+    set trip [::lulwilk::curve::invert $replica $common]
+    set reach [::lulwilk::wave::crossing $times $ramp $trip rise $release]
+
+    # Followed ramp's slope over 40 ns around the meeting
+    set before [::lulwilk::curve::interpolate [lmap t $times v $ramp {list $t $v}] [expr {$reach - 20e-9}]]
+    set after [::lulwilk::curve::interpolate [lmap t $times v $ramp {list $t $v}] [expr {$reach + 20e-9}]]
+    set gain [expr {([::lulwilk::curve::interpolate $replica [expr {$trip + 5e-3}]] - \
+        [::lulwilk::curve::interpolate $replica [expr {$trip - 5e-3}]]) / 10e-3}]
+    set slope [expr {$gain * ($after - $before) / 40e-9}]
+    if {!($slope > 0)} {
+        error "the followed ramp does not rise where it meets the sample"
+    }
+    return [list $common [expr {$edge - $reach}] $slope]
 }
 
-# Comparator delay against common mode, every point taken at one code.
-# The offset part of the delay scales with 1/slope, and it cancels in ref - zero
-# only if both are taken at one slope. The code is the top one, whose ramp passes
-# the top level inside the window at every corner. Each point is a conversion of
+# Comparator delay against common mode at one code, and the part of it that
+# scales with 1/slope. The offset part cancels in ref - zero only if both take it
+# at one slope, so the model takes the delay curve at the top code, whose ramp
+# passes the top level inside the window at every corner, and adds offset/slope
+# at the slope in use. The offset comes from the code-0 ramp's edge at the zero
+# level against the top code's at the same level. Every wave is a conversion of
 # the same channel deck, so a mismatch sample keeps its draws.
-proc ::lulwilk::channel::delays {code levels} {
-    set release [release_time]
-    set found {}
-    foreach level $levels {
-        set name delay[format %.0f [expr {$level * 1e3}]]
-        set point [delay_point [convert $name $code s_sig $level] $release]
-        puts [format "%s: comparator delay %.2f ns at %.3f V (code %d)" $name [expr {[lindex $point 1] * 1e9}] [lindex $point 0] $code]
-        lappend found $point
+proc ::lulwilk::channel::comparator {waves release signal replica} {
+    variable delayCode
+    set points {}
+    dict for {name entry} $waves {
+        lassign $entry code level wave
+        if {[catch {delay_point $wave $release $level $signal $replica} point]} {
+            puts "$name: no delay point ($point)"
+            continue
+        }
+        puts [format "%s: comparator delay %.2f ns at %.3f V, %.4f V/us (code %d)" $name \
+            [expr {[lindex $point 1] * 1e9}] [lindex $point 0] [expr {[lindex $point 2] * 1e-6}] $code]
+        dict set points $name [list $code $level {*}$point]
     }
-    return [lsort -real -index 0 $found]
+
+    # Offset from the two slopes at the zero level
+    # A channel whose followed ramp starts above the followed zero level has no
+    # meeting there, so its offset is taken as zero and said so.
+    if {[dict exists $points ramp0] && [dict exists $points delay250]} {
+        lassign [dict get $points ramp0] lowCode lowLevel lowCommon lowDelay lowSlope
+        lassign [dict get $points delay250] highCode highLevel highCommon highDelay highSlope
+        set offset [expr {($lowDelay - $highDelay) / (1.0 / $lowSlope - 1.0 / $highSlope)}]
+    } else {
+        puts "no offset: the zero level has no meeting at code 0 or at code $delayCode, so the offset is taken as 0"
+        set offset 0.0
+    }
+
+    # Delay at the top code less its offset part
+    set curve {}
+    dict for {name point} $points {
+        lassign $point code level common delay slope
+        if {$code == $delayCode} {
+            lappend curve [list $common [expr {$delay - $offset / $slope}]]
+        }
+    }
+    if {[llength $curve] == 0} {
+        error "no delay point at code $delayCode"
+    }
+    # Hold a lone point flat, because the model reads curves of two points or more
+    if {[llength $curve] == 1} {
+        lappend curve [list [expr {[lindex $curve 0 0] + 0.1}] [lindex $curve 0 1]]
+    }
+    return [list [lsort -real -index 0 $curve] $offset]
 }
 
 # Follower transfer curves: the held level and the reset level ramped together.
@@ -285,25 +336,43 @@ proc ::lulwilk::channel::followers {} {
 }
 
 # Ramps at code 0 and each bit alone, each with a held level, then the comparator
-# delay at one code
+# delay at one code and the follower curves, as the model's parameters
 proc ::lulwilk::channel::characterise {} {
     variable delayCode
     variable delayLevels
+    variable resetLevel
+    variable rampStep
+    variable wakeCode
     set release [release_time]
-    set ramps [dict create]
+    set ramps {}
     set held {}
+    set checks {}
+    set waves [dict create]
     set levels {0 0.25 1 0.30 2 0.35 4 0.40 8 0.45 16 0.50 32 0.55 64 0.60}
     foreach {code level} $levels {
-        set wave [convert ramp$code $code s_sig $level]
+        set wave [convert ramp$code $code s_sig $level [expr {$code == $wakeCode ? {i(vrsts)} : {}}]]
         set times [::lulwilk::wave::column $wave time]
-        dict set ramps $code [list $times [::lulwilk::wave::column $wave v(xch.ramp)]]
+        lappend ramps [ramp_samples $times [::lulwilk::wave::column $wave v(xch.ramp)] $release]
+        lappend checks [list $code $level [dict get [::lulwilk::count::from_crossing [edge $wave $release] $release 0] count]]
+        if {$code == 0} {
+            dict set waves ramp0 [list $code $level $wave]
+        }
+
+        # Wake from the ramp current that the reset switch returns to VRST
+        if {$code == $wakeCode} {
+            set wake [wake_time $times [::lulwilk::wave::column $wave i(vrsts)] [expr {$::lulwilk::channel::wake - 10e-9}]]
+            puts [format "ramp%d: ramp current settled to 1 %% %.3f us after PD" $code [expr {$wake * 1e6}]]
+        }
 
         # Held level against the input, after the hold step
-        set hold [::lulwilk::predict::interpolate [lmap t $times v [::lulwilk::wave::column $wave v(xch.vhold)] {list $t $v}] $release]
+        set hold [::lulwilk::curve::interpolate [lmap t $times v [::lulwilk::wave::column $wave v(xch.vhold)] {list $t $v}] $release]
         lappend held [list $level $hold]
         puts [format "ramp%d: level %.3f V held %.5f V" $code $level $hold]
     }
-    set delays [delays $delayCode $delayLevels]
+    foreach level $delayLevels {
+        set name delay[format %.0f [expr {$level * 1e3}]]
+        dict set waves $name [list $delayCode $level [convert $name $delayCode s_sig $level]]
+    }
     lassign [followers] fsig framp margin
     puts [format "follower current sources: least saturation margin %.1f mV (%s)" [expr {[lindex $margin 1] * 1e3}] [lindex $margin 0]]
 
@@ -312,21 +381,50 @@ proc ::lulwilk::channel::characterise {} {
     foreach point [lsort -real -index 0 $held] {
         lassign $point level hold
         if {$level >= [lindex $fsig 0 0] && $hold <= [lindex $fsig end 0]} {
-            lappend path [list $level [::lulwilk::predict::interpolate $fsig $hold]]
+            lappend path [list $level [::lulwilk::curve::interpolate $fsig $hold]]
         }
     }
     set path [extend $path $fsig]
-    set model [::lulwilk::predict::model $ramps $release $path $framp $delays]
-    dict set model margin [lindex $margin 1]
-    return $model
+    lassign [comparator $waves $release $path $framp] delays offset
+    puts [format "comparator offset %.3f mV" [expr {$offset * 1e3}]]
+    return [dict create reset $resetLevel wake $wake step $rampStep ramps $ramps \
+        signal $path replica $framp delay $delays offset $offset margin [lindex $margin 1] checks $checks]
+}
+
+# A ramp on the model's grid, from its release to the end of the record
+proc ::lulwilk::channel::ramp_samples {times values release} {
+    variable rampStep
+    set count [expr {int(floor(([lindex $times end] - $release) / $rampStep)) + 1}]
+    if {$count < 2} {
+        error "the ramp record ends before its release"
+    }
+    return [::lulwilk::curve::resample $times $values $release $rampStep $count]
+}
+
+# Wake time: the ramp current from PD's fall until it stays within 1 % of its
+# value at the end, 10 ns before the sample switch opens. The trapezoidal rule
+# makes a source's current alternate from one time step to the next, so each
+# sample is averaged with the next.
+proc ::lulwilk::channel::wake_time {times current end} {
+    variable pdFall
+    set before {}
+    set values {}
+    foreach time [lrange $times 0 end-1] value [lrange $current 0 end-1] next [lrange $current 1 end] {
+        if {$time > $end} {
+            break
+        }
+        lappend before $time
+        lappend values [expr {abs(0.5 * ($value + $next))}]
+    }
+    return [::lulwilk::wave::settle $before $values $pdFall]
 }
 
 # Extend the held-level curve beyond its points with the follower's own shape
 proc ::lulwilk::channel::extend {path fsig} {
     lassign [lindex $path 0] lowLevel lowOut
     lassign [lindex $path end] highLevel highOut
-    set lowShift [expr {$lowOut - [::lulwilk::predict::interpolate $fsig $lowLevel]}]
-    set highShift [expr {$highOut - [::lulwilk::predict::interpolate $fsig $highLevel]}]
+    set lowShift [expr {$lowOut - [::lulwilk::curve::interpolate $fsig $lowLevel]}]
+    set highShift [expr {$highOut - [::lulwilk::curve::interpolate $fsig $highLevel]}]
     set result {}
     foreach point $fsig {
         lassign $point x y
@@ -345,58 +443,82 @@ proc ::lulwilk::channel::extend {path fsig} {
 }
 
 # Whole-channel conversion with the controller in d_cosim.
-# The bench writes the trim code and ZERO through the register port, then triggers once.
-# select is 0 for the signal, 1 for the zero level and 2 for the reference.
-# The trigger rises at trigger (on a 4 ns boundary), so the controller takes it 2 ns later.
-proc ::lulwilk::channel::cosim_deck {code zeroWord select level trigger} {
+# The bench writes the trim code with ZERO, then the pedestal, through the register
+# port, then triggers once. select is 0 for the signal, 1 for the zero level and 2
+# for the reference. The trigger rises at trigger (on a 4 ns boundary), so the
+# controller takes it 2 ns later.
+proc ::lulwilk::channel::cosim_deck {code zeroWord pedestal select level trigger {image ./lw_cosim.vvp}} {
     variable wake
     variable holdCycles
+    variable resultCycles
     variable period
-    variable window
     set taken [expr {$trigger + $period / 2}]
-    set done [expr {$taken + $wake + $holdCycles * $period + $window}]
-    set readResult [expr {$done + 70e-9}]
-    set switchRead [expr {$done + 90e-9}]
-    set readRaw [expr {$done + 180e-9}]
-    set stop [expr {$done + 200e-9}]
+    set cycles [expr {$pedestal + $::lulwilk::count::window + $resultCycles}]
+    set done [expr {$taken + $wake + $holdCycles * $period + $cycles * $period}]
     set asleep [expr {max(0.0, $trigger - 100e-9)}]
-    set ns [lmap time [list $trigger [expr {$trigger + 40e-9}] $readResult $switchRead $readRaw $stop $asleep] {format %.1fn [expr {$time * 1e9}]}]
-    lassign $ns trigRise trigFall resultAt readAt rawAt stopAt asleepAt
-    set inputs [list d_rst_n d_trig d_sel1 d_sel0 d_low d_cmp d_write]
+    set trigRise [ns $trigger]
+    set trigFall [ns [expr {$trigger + 40e-9}]]
+    set inputs [list d_rst_n d_trig d_sel1 d_sel0 d_low d_cmp d_write_trim]
     for {set bit 6} {$bit >= 0} {incr bit -1} {
         lappend inputs [expr {($code >> $bit) & 1 ? "d_one" : "d_low"}]
     }
-    lappend inputs d_write
+    lappend inputs d_write_trim d_write_pedestal
+    set wordSources {}
     for {set bit 9} {$bit >= 0} {incr bit -1} {
-        lappend inputs [expr {($zeroWord >> $bit) & 1 ? "d_one" : "d_low"}]
+        lappend inputs d_word$bit
+        set first [expr {($zeroWord >> $bit) & 1 ? "{vdd}" : 0}]
+        set second [expr {($pedestal >> $bit) & 1 ? "{vdd}" : 0}]
+        lappend wordSources "VWORD$bit a_word$bit 0 PWL(0 $first 72n $first 72.1n $second)"
     }
-    lappend inputs d_low d_read
+    lappend inputs d_read1 d_read0
     set selLevels [list [expr {($select >> 1) & 1}] [expr {$select & 1}]]
+    set analog [list a_low a_one a_rst_n a_write_trim a_write_pedestal a_trig a_sel1 a_sel0 cmp]
+    set digital [list d_low d_one d_rst_n d_write_trim d_write_pedestal d_trig d_sel1 d_sel0 d_cmp]
+    for {set bit 9} {$bit >= 0} {incr bit -1} {
+        lappend analog a_word$bit
+        lappend digital d_word$bit
+    }
 
     return [join [list \
-        [preamble "whole-channel conversion at code $code, ZERO $zeroWord, select $select"] \
+        [preamble "whole-channel conversion at code $code, ZERO $zeroWord, pedestal $pedestal, select $select"] \
         "VSIGS vsig_s 0 $level" \
         "RSIG vsig_s vsig 5k" \
         "" \
-        "* controller under Icarus, its clock inside" \
-        ".model controller d_cosim simulation=\"ivlng\" sim_args=\[\"./lw_cosim.vvp\"\] delay=10p" \
-        "actrl \[[join $inputs { }]\]" \
-        "+ \[d_pd d_ramp_rst d_s_sig d_s_zero d_s_ref d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0" \
-        "+ d_done d_busy d_ovf d_missed d_cal_done d_cal_fail" \
-        "+ d_data9 d_data8 d_data7 d_data6 d_data5 d_data4 d_data3 d_data2 d_data1 d_data0\] controller" \
+        [controller $inputs $image] \
         "" \
         "* bench strobes with real edges" \
         "VLOW a_low 0 0" \
         "VONE a_one 0 PWL(0 0 40n 0 40.1n {vdd})" \
         "VRST_N a_rst_n 0 PWL(0 0 20n 0 20.1n {vdd})" \
-        "VWRITE a_write 0 PWL(0 0 60n 0 60.1n {vdd} 68n {vdd} 68.1n 0)" \
-        "VTRIG a_trig 0 PWL(0 0 $trigRise 0 [format %.1fn [expr {$trigger * 1e9 + 0.1}]] {vdd} $trigFall {vdd} [format %.1fn [expr {$trigger * 1e9 + 40.1}]] 0)" \
+        "VWRITE_TRIM a_write_trim 0 PWL(0 0 60n 0 60.1n {vdd} 68n {vdd} 68.1n 0)" \
+        "VWRITE_PEDESTAL a_write_pedestal 0 PWL(0 0 80n 0 80.1n {vdd} 88n {vdd} 88.1n 0)" \
+        {*}$wordSources \
+        "VTRIG a_trig 0 PWL(0 0 $trigRise 0 [ns [expr {$trigger + 0.1e-9}]] {vdd} $trigFall {vdd} [ns [expr {$trigger + 40.1e-9}]] 0)" \
         "VSEL1 a_sel1 0 [expr {[lindex $selLevels 0] ? "{vdd}" : 0}]" \
         "VSEL0 a_sel0 0 [expr {[lindex $selLevels 1] ? "{vdd}" : 0}]" \
-        "VREAD a_read 0 PWL(0 0 $readAt 0 [format %.1fn [expr {$switchRead * 1e9 + 0.1}]] {vdd})" \
         ".model in_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)" \
-        "ain \[a_low a_one a_rst_n a_write a_trig a_sel1 a_sel0 a_read cmp\]" \
-        "+ \[d_low d_one d_rst_n d_write d_trig d_sel1 d_sel0 d_read d_cmp\] in_bridge" \
+        "ain \[[join $analog { }]\]" \
+        "+ \[[join $digital { }]\] in_bridge" \
+        "" \
+        [instance] \
+        "" \
+        [word_reader $done $asleep $trigger] \
+        ".end"] \n]
+}
+
+# The controller in d_cosim and its bridges into the channel's buffers.
+# inputs: the 28 digital nets of its input vector, from rst_n down to read_sel[0].
+proc ::lulwilk::channel::controller {inputs image} {
+    if {[llength $inputs] != 28} {
+        error "the controller takes 28 inputs, not [llength $inputs]"
+    }
+    return [join [list \
+        "* controller under Icarus, its clock inside" \
+        ".model controller d_cosim simulation=\"ivlng\" sim_args=\[\"$image\"\] delay=10p" \
+        "actrl \[[join $inputs { }]\]" \
+        "+ \[d_pd d_ramp_rst d_s_sig d_s_zero d_s_ref d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0" \
+        "+ d_done d_busy d_ovf d_missed d_cal_done d_cal_fail" \
+        "+ d_data9 d_data8 d_data7 d_data6 d_data5 d_data4 d_data3 d_data2 d_data1 d_data0\] controller" \
         "" \
         "* PD held high while reset is low" \
         "* ngspice solves the operating point before the controller has run, with its outputs low," \
@@ -407,70 +529,104 @@ proc ::lulwilk::channel::cosim_deck {code zeroWord select level trigger} {
         "* controller outputs into the channel's buffers" \
         ".model out_bridge dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)" \
         "aout \[d_pd_held d_ramp_rst d_s_sig d_s_zero d_s_ref d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 d_t6\]" \
-        "+ \[pd ramp_rst s_sig s_zero s_ref t0 t1 t2 t3 t4 t5 t6\] out_bridge" \
+        "+ \[pd ramp_rst s_sig s_zero s_ref t0 t1 t2 t3 t4 t5 t6\] out_bridge"] \n]
+}
+
+# Time in nanoseconds for a PWL
+proc ::lulwilk::channel::ns {time} {
+    return [format %.1fn [expr {$time * 1e9}]]
+}
+
+# Bridges, reads and control block that take the result, raw word and flags from
+# the controller after done. Every bit is measured alone, so that an unknown bit
+# (0.5 from the bridge) cannot sum into a whole code.
+proc ::lulwilk::channel::word_reader {done asleep trigger} {
+    set readResult [expr {$done + 70e-9}]
+    set switchRead [expr {$done + 90e-9}]
+    set readRaw [expr {$done + 180e-9}]
+    set stop [expr {$done + 200e-9}]
+    set bits {}
+    set measures {}
+    set echoes {}
+    foreach {read at} [list result $readResult raw $readRaw] {
+        foreach name [list done ovf data9 data8 data7 data6 data5 data4 data3 data2 data1 data0] {
+            lappend measures "meas tran ${read}_$name find v($name) at=[ns $at]"
+            lappend echoes "echo \"${read}_$name = \$&${read}_$name\""
+        }
+    }
+    return [join [list \
+        "* result, then raw, on the data field" \
+        "VREAD1 a_read1 0 0" \
+        "VREAD0 a_read0 0 PWL(0 0 [ns $switchRead] 0 [ns [expr {$switchRead + 0.1e-9}]] {vdd})" \
+        "aread \[a_read1 a_read0\] \[d_read1 d_read0\] in_bridge" \
         ".model word_bridge dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=100p t_fall=100p)" \
         "aword \[d_done d_ovf d_data9 d_data8 d_data7 d_data6 d_data5 d_data4 d_data3 d_data2 d_data1 d_data0\]" \
         "+ \[done ovf data9 data8 data7 data6 data5 data4 data3 data2 data1 data0\] word_bridge" \
         "" \
-        [instance] \
-        "" \
         ".control" \
         "save v(done) v(ovf) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(cmp) v(pd) v(vdda) i(VDDA)" \
-        "tran $::lulwilk::channel::step $stopAt" \
-        "let data = 512*v(data9) + 256*v(data8) + 128*v(data7) + 64*v(data6) + 32*v(data5) + 16*v(data4) + 8*v(data3) + 4*v(data2) + 2*v(data1) + v(data0)" \
-        "meas tran result_word find data at=$resultAt" \
-        "meas tran raw_word find data at=$rawAt" \
-        "meas tran ovf_flag find v(ovf) at=$rawAt" \
-        "meas tran done_flag find v(done) at=$rawAt" \
-        "meas tran sleep_current avg i(VDDA) from=$asleepAt to=$trigRise" \
+        "tran $::lulwilk::channel::step [ns $stop]" \
+        {*}$measures \
+        "meas tran sleep_current avg i(VDDA) from=[ns $asleep] to=[ns $trigger]" \
         "let pd_start = v(pd)\[0\] / v(vdda)\[0\]" \
-        "echo \"result_word = \$&result_word\"" \
-        "echo \"raw_word = \$&raw_word\"" \
-        "echo \"ovf_flag = \$&ovf_flag\"" \
-        "echo \"done_flag = \$&done_flag\"" \
+        {*}$echoes \
         "echo \"sleep_current = \$&sleep_current\"" \
         "echo \"pd_start = \$&pd_start\"" \
         "rusage time" \
-        ".endc" \
-        ".end"] \n]
+        ".endc"] \n]
 }
 
 # Raw, result, overflow and the VDDA current drawn before the trigger, read from
-# a whole-channel log. A value that is missing, unknown or between codes fails,
-# and so does a channel that starts awake or never finishes.
+# a whole-channel log. Every bit and flag must read 0 or 1 and done must be high,
+# or the run fails; so does a channel that starts awake.
 proc ::lulwilk::channel::outcome {name text} {
-    set values [::lulwilk::spice::values $text {result_word raw_word ovf_flag done_flag sleep_current pd_start}]
+    set keys {sleep_current pd_start}
+    set names {done ovf data9 data8 data7 data6 data5 data4 data3 data2 data1 data0}
+    foreach read {result raw} {
+        foreach bit $names {
+            lappend keys ${read}_$bit
+        }
+    }
+    set values [::lulwilk::spice::values $text $keys]
 
-    # Check the start and the flags
+    # Check the start
     if {[dict get $values pd_start] < 0.9} {
         error "$name: PD starts at [dict get $values pd_start] of VDDA, so the channel starts awake"
     }
-    foreach key {done_flag ovf_flag} {
-        set value [dict get $values $key]
-        if {min(abs($value), abs($value - 1)) > 0.01} {
-            error "$name: $key reads $value, neither low nor high"
-        }
-    }
-    if {[dict get $values done_flag] < 0.5} {
-        error "$name: the controller never finished its conversion"
-    }
 
-    # Read the words
-    set words {}
-    foreach key {raw_word result_word} {
-        set value [dict get $values $key]
-        if {abs($value - round($value)) > 0.01} {
-            error "$name: $key reads $value, between codes"
+    # Read each word bit by bit
+    set words [dict create]
+    foreach read {result raw} {
+        set word 0
+        foreach bit $names {
+            set value [dict get $values ${read}_$bit]
+            if {$bit eq "done"} {
+                if {$value <= 0.9} {
+                    error "$name: done reads $value at the $read read, so the conversion never finished"
+                }
+                continue
+            }
+            if {min(abs($value), abs($value - 1)) > 0.01} {
+                error "$name: $bit reads $value at the $read read, neither 0 nor 1"
+            }
+            set level [expr {$value > 0.5}]
+            if {$bit eq "ovf"} {
+                dict set words ${read}_ovf $level
+            } else {
+                set word [expr {2 * $word + $level}]
+            }
         }
-        lappend words [expr {int(round($value))}]
+        dict set words $read $word
     }
-    lassign $words raw result
-    return [dict create raw $raw result $result ovf [expr {[dict get $values ovf_flag] > 0.5}] \
+    if {[dict get $words result_ovf] != [dict get $words raw_ovf]} {
+        error "$name: ovf moved between the reads"
+    }
+    return [dict create raw [dict get $words raw] result [dict get $words result] ovf [dict get $words raw_ovf] \
         sleep_current [expr {-[dict get $values sleep_current]}]]
 }
 
 # Run one whole-channel conversion and return its outcome
-proc ::lulwilk::channel::cosim {name code zeroWord select level {trigger 100e-9}} {
+proc ::lulwilk::channel::cosim {name code zeroWord pedestal select level {trigger 100e-9}} {
     variable root
     lassign [::lulwilk::spice::inputs] header netlist folder
     set compiled [file join $root build rtl lw_cosim.vvp]
@@ -479,7 +635,7 @@ proc ::lulwilk::channel::cosim {name code zeroWord select level {trigger 100e-9}
     }
     file delete [file join $folder lw_cosim.vvp]
     file link -symbolic [file join $folder lw_cosim.vvp] $compiled
-    set text [::lulwilk::spice::run $folder $name [cosim_deck $code $zeroWord $select $level $trigger]]
+    set text [::lulwilk::spice::run $folder $name [cosim_deck $code $zeroWord $pedestal $select $level $trigger]]
     set found [outcome $name $text]
     set cpu [regexp -inline {Total analysis time \(seconds\) = ([0-9.]+)} $text]
     puts [format "%s: raw %d result %d ovf %d, %.3f uA asleep (%s s of analysis)" $name [dict get $found raw] \
@@ -487,32 +643,158 @@ proc ::lulwilk::channel::cosim {name code zeroWord select level {trigger 100e-9}
     return $found
 }
 
-# Characterise the blocks, then search the trim code on the prediction
-proc ::lulwilk::channel::calibrate {} {
-    variable zeroLevel
-    variable refLevel
-    set model [characterise]
-    set found [::lulwilk::count::search [list ::lulwilk::predict::pair $model $zeroLevel $refLevel]]
-    puts "search kept code [dict get $found code] (tried [dict get $found tried])"
-    return [dict merge $found [dict create model $model]]
+# Whole-channel calibration with the controller in d_cosim: CAL_REQ high
+# through reset, so the controller trims itself at release. At the end the
+# data field shows ZERO, then the pedestal.
+proc ::lulwilk::channel::calibration_deck {stop dataPath {image ./lw_cosim.vvp}} {
+    set inputs [list d_rst_n d_low d_low d_low d_one d_cmp d_low]
+    lappend inputs {*}[lrepeat 7 d_low] d_low d_low {*}[lrepeat 10 d_low] d_one d_read0
+    set switchRead [expr {$stop - 100e-9}]
+    set vectors {v(ramp_rst) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(cal_done) v(cal_fail) v(busy)
+        v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)}
+    return [join [list \
+        [preamble "whole-channel calibration"] \
+        "VSIGS vsig_s 0 $::lulwilk::channel::zeroLevel" \
+        "RSIG vsig_s vsig 5k" \
+        "" \
+        [controller $inputs $image] \
+        "" \
+        "* bench strobes with real edges" \
+        "VLOW a_low 0 0" \
+        "VONE a_one 0 {vdd}" \
+        "VRST_N a_rst_n 0 PWL(0 0 20n 0 20.1n {vdd})" \
+        "VREAD0 a_read0 0 PWL(0 0 [ns $switchRead] 0 [ns [expr {$switchRead + 0.1e-9}]] {vdd})" \
+        ".model in_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)" \
+        "ain \[a_low a_one a_rst_n a_read0 cmp\] \[d_low d_one d_rst_n d_read0 d_cmp\] in_bridge" \
+        ".model word_bridge dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=100p t_fall=100p)" \
+        "aword \[d_cal_done d_cal_fail d_busy d_data9 d_data8 d_data7 d_data6 d_data5 d_data4 d_data3 d_data2 d_data1 d_data0\]" \
+        "+ \[cal_done cal_fail busy data9 data8 data7 data6 data5 data4 data3 data2 data1 data0\] word_bridge" \
+        "" \
+        [instance] \
+        "" \
+        ".control" \
+        "save [join $vectors { }]" \
+        "tran $::lulwilk::channel::step [ns $stop]" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "wrdata $dataPath [join $vectors { }]" \
+        "rusage time" \
+        ".endc" \
+        ".end"] \n]
 }
 
-# ZERO: the raw count of a whole-channel zero conversion at a code
-proc ::lulwilk::channel::zero_word {code} {
-    variable zeroLevel
-    set zero [cosim zero $code 0 1 $zeroLevel]
-    if {[dict get $zero ovf]} {
-        error "the zero conversion at code $code overflowed"
+# Run the whole-channel calibration and read what the controller kept: the
+# code, pedestal, ZERO and cal_fail, the code of each ramp release, and the time
+# from reset to cal_done. Every bit read must be 0 or 1.
+proc ::lulwilk::channel::cosim_calibration {name {stop 95e-6}} {
+    variable root
+    lassign [::lulwilk::spice::inputs] header netlist folder
+    set compiled [file join $root build rtl lw_cosim.vvp]
+    if {![file readable $compiled]} {
+        error "the compiled controller $compiled is missing: run make"
     }
-    return [dict get $zero raw]
+    file delete [file join $folder lw_cosim.vvp]
+    file link -symbolic [file join $folder lw_cosim.vvp] $compiled
+    set data [file join $folder $name.dat]
+    file delete $data
+    ::lulwilk::spice::run $folder $name [calibration_deck $stop $data]
+    set wave [::lulwilk::wave::read $data]
+    set supply [supply]
+    set times [::lulwilk::wave::column $wave time]
+
+    # Codes at each ramp release
+    set trials {}
+    set previous {}
+    set index 0
+    foreach level [::lulwilk::wave::column $wave v(ramp_rst)] {
+        set high [expr {$level > 0.5 * $supply}]
+        if {$previous eq "1" && !$high} {
+            lappend trials [trim_at $wave $index $supply]
+        }
+        set previous $high
+        incr index
+    }
+
+    # Registers at the two reads
+    set last [expr {[llength $times] - 1}]
+    set zeroIndex [lsearch -sorted -real -bisect $times [expr {$stop - 150e-9}]]
+    set result [dict create code [trim_at $wave $last $supply] trials $trials \
+        zero [word_at $wave $zeroIndex] pedestal [word_at $wave $last]]
+    foreach flag {cal_done cal_fail busy} {
+        set value [lindex [::lulwilk::wave::column $wave v($flag)] $last]
+        if {min(abs($value), abs($value - 1)) > 0.01} {
+            error "$name: $flag reads $value, neither 0 nor 1"
+        }
+        dict set result $flag [expr {$value > 0.5}]
+    }
+    if {![dict get $result cal_done] || [dict get $result busy]} {
+        error "$name: the calibration did not finish within [expr {$stop * 1e6}] us"
+    }
+    set done [::lulwilk::wave::crossing $times [::lulwilk::wave::column $wave v(cal_done)] 0.5 rise]
+    dict set result length [expr {$done - 20e-9}]
+    puts "$name: code [dict get $result code], pedestal [dict get $result pedestal], ZERO [dict get $result zero], cal_fail [dict get $result cal_fail], trials [join $trials ,]"
+    return $result
 }
 
-# Figures every command bench prints about its characterisation
+# Trim code from the bit levels at one sample of a wave
+proc ::lulwilk::channel::trim_at {wave index supply} {
+    set code 0
+    for {set bit 6} {$bit >= 0} {incr bit -1} {
+        set level [expr {[lindex [::lulwilk::wave::column $wave v(t$bit)] $index] / $supply}]
+        if {min(abs($level), abs($level - 1)) > 0.05} {
+            error "trim bit $bit reads [format %.3f $level] of the supply, neither 0 nor 1"
+        }
+        set code [expr {2 * $code + ($level > 0.5)}]
+    }
+    return $code
+}
+
+# Data word at one sample of a wave, every bit 0 or 1
+proc ::lulwilk::channel::word_at {wave index} {
+    set word 0
+    for {set bit 9} {$bit >= 0} {incr bit -1} {
+        set level [lindex [::lulwilk::wave::column $wave v(data$bit)] $index]
+        if {min(abs($level), abs($level - 1)) > 0.01} {
+            error "data bit $bit reads $level, neither 0 nor 1"
+        }
+        set word [expr {2 * $word + ($level > 0.5)}]
+    }
+    return $word
+}
+
+# Characterise the blocks, write the model's parameters, and run the controller's
+# calibration on the model; the model then converts the listed levels
+proc ::lulwilk::channel::calibrate {{levels {}}} {
+    lassign [::lulwilk::spice::inputs] header netlist folder
+    set parameters [characterise]
+    set path [::lulwilk::model::write [file join $folder channel.params] $parameters]
+
+    # Check the model against the characterisation's own ramp conversions
+    set worst 0
+    foreach check [dict get $parameters checks] {
+        lassign $check code level count
+        set found [::lulwilk::model::run $folder check$code $path [dict create trim $code pedestal 0 zero 0 levels [list $level]]]
+        set model [lindex [dict get $found conversions] 0 1]
+        puts "ramp$code: $level V counts $count on transistors, $model on the model"
+        set worst [expr {max($worst, abs($model - $count))}]
+    }
+    dict set parameters check $worst
+
+    set found [::lulwilk::model::run $folder calibration $path [dict create levels $levels]]
+    puts "model calibration kept code [dict get $found code], pedestal [dict get $found pedestal], ZERO [dict get $found zero]"
+    return [dict merge $found [dict create parameters $parameters path $path]]
+}
+
+# Figures every command bench prints about its characterisation and calibration
 proc ::lulwilk::channel::report {calibration} {
-    set model [dict get $calibration model]
-    set delays [join [dict get $model delay]]
-    puts "code = [dict get $calibration code]"
-    puts "cal_fail = [dict get $calibration cal_fail]"
-    puts [format "follower_margin_mv = %.1f" [expr {[dict get $model margin] * 1e3}]]
+    set parameters [dict get $calibration parameters]
+    set delays [join [dict get $parameters delay]]
+    foreach key {code pedestal zero cal_fail} {
+        puts "$key = [dict get $calibration $key]"
+    }
+    puts [format "wake_model_us = %.3f" [expr {[dict get $parameters wake] * 1e6}]]
+    puts [format "comp_offset_mv = %.3f" [expr {[dict get $parameters offset] * 1e3}]]
+    puts "model_check_lsb = [dict get $parameters check]"
+    puts [format "follower_margin_mv = %.1f" [expr {[dict get $parameters margin] * 1e3}]]
     puts [format "comp_delay_ns = %.2f" [expr {[lindex [::lulwilk::wave::worst $delays max] 1] * 1e9}]]
 }

@@ -1,4 +1,4 @@
-# Counts and the trim search
+# Counts
 
 namespace eval ::lulwilk::count {
     variable period 4e-9
@@ -9,10 +9,12 @@ namespace eval ::lulwilk::count {
 }
 
 # Count that the Gray counter latches for a comparator edge at crossTime
-proc ::lulwilk::count::from_crossing {crossTime releaseTime} {
+proc ::lulwilk::count::from_crossing {crossTime releaseTime {pedestal ""}} {
     variable period
-    variable pedestal
     variable window
+    if {$pedestal eq ""} {
+        set pedestal $::lulwilk::count::pedestal
+    }
 
     if {$crossTime eq "none"} {
         return [dict create count [expr {$window - 1}] ovf 1]
@@ -38,59 +40,4 @@ proc ::lulwilk::count::from_crossing {crossTime releaseTime} {
 proc ::lulwilk::count::gain_error {zero reference} {
     variable target
     return [expr {100.0 * (($reference - $zero) - $target) / $target}]
-}
-
-# Whether a pair of conversions reads slower than the target
-proc ::lulwilk::count::too_slow {pair} {
-    variable target
-    if {[dict get $pair ref_ovf] || [dict get $pair zero_ovf]} {
-        return 1
-    }
-    return [expr {[dict get $pair ref] - [dict get $pair zero] > $target}]
-}
-
-# Distance of a pair from the target; an overflow is farthest
-proc ::lulwilk::count::miss {pair} {
-    variable target
-    if {[dict get $pair ref_ovf] || [dict get $pair zero_ovf]} {
-        return Inf
-    }
-    return [expr {abs([dict get $pair ref] - [dict get $pair zero] - $target)}]
-}
-
-# Binary search of the trim code on pairs of conversions.
-# convert is a command prefix called with a code; it returns a dict of
-# zero, zero_ovf, ref and ref_ovf, the counts of both levels at that code.
-proc ::lulwilk::count::search {convert} {
-    variable codes
-    set tried [dict create]
-    set code 0
-
-    # Each step keeps its bit when the pair reads too slow
-    for {set bit [expr {$codes / 2}]} {$bit >= 1} {set bit [expr {$bit / 2}]} {
-        set trial [expr {$code | $bit}]
-        set pair [{*}$convert $trial]
-        dict set tried $trial $pair
-        if {[too_slow $pair]} {
-            set code $trial
-        }
-    }
-
-    # One more pair at the neighbour that was not tried; keep the nearer
-    set kept $code
-    foreach neighbour [list $code [expr {$code + 1}]] {
-        if {$neighbour >= $codes || [dict exists $tried $neighbour]} {
-            continue
-        }
-        dict set tried $neighbour [{*}$convert $neighbour]
-    }
-    foreach neighbour [list $code [expr {$code + 1}]] {
-        if {[dict exists $tried $neighbour] && [miss [dict get $tried $neighbour]] < [miss [dict get $tried $kept]]} {
-            set kept $neighbour
-        }
-    }
-
-    set pair [dict get $tried $kept]
-    return [dict create code $kept zero [dict get $pair zero] ref [dict get $pair ref] \
-        cal_fail [expr {$kept == 0 || $kept == $codes - 1}] tried [dict keys $tried]]
 }

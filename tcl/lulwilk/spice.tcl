@@ -31,6 +31,9 @@ proc ::lulwilk::spice::faults {text} {
 # Write a deck, run it in folder, and return its log; any fault is an error
 proc ::lulwilk::spice::run {folder name deck} {
     set path [file join $folder $name.sp]
+
+    # Hold ngspice to one thread, as every run on a shared machine must
+    set deck [regsub -line {^\.control$} $deck ".control\nset num_threads=1"]
     set log [file join $folder $name.log]
     set channel [open $path w]
     puts $channel $deck

@@ -70,7 +70,10 @@ write_comparator [file join $folder edge_none.dat] 6e-6 {0 0 2.99e-6 0 3e-6 0.7 
 # Record that ends at 1 us, before release
 write_comparator [file join $folder edge_short.dat] 1e-6 {0 0 1e-6 0}
 
-# Whole-channel logs, each the function bench's log at tt with some lines changed
+# Whole-channel logs, each the function bench's log at tt with some lines changed.
+# cosim_good.log is function.log of `signoff sim signoff/lulwilk.toml function --corner tt`,
+# whose raw word is given here.
+set raw 989
 proc derive_log {folder name changes} {
     set channel [open [file join $folder cosim_good.log] r]
     set text [read $channel]
@@ -86,26 +89,33 @@ proc derive_log {folder name changes} {
     close $channel
 }
 
-set measured "raw_word            =  1.001000e+03\n"
-set echoed "raw_word = 1001\n"
-derive_log $folder cosim_missing.log [list $measured "" $echoed ""]
-derive_log $folder cosim_garbled.log [list $measured "raw_word            =  nan\n" $echoed "raw_word = nan\n"]
-derive_log $folder cosim_between.log [list $measured "raw_word            =  1.000500e+03\n" $echoed "raw_word = 1000.5\n"]
-derive_log $folder cosim_repeat.log [list $echoed "raw_word = 1000\n"]
-derive_log $folder cosim_done_low.log {
-    "done_flag           =  1.000000e+00\n" "done_flag           =  0.000000e+00\n"
-    "done_flag = 1\n" "done_flag = 0\n"
+# Each bit is measured and echoed; change both
+proc bit_lines {name value} {
+    set number [format %e $value]
+    list [format "%-19s =  %s\n" $name [regsub {e([-+])(\d)$} $number {e\10\2}]] "$name = [expr {$value == int($value) ? int($value) : $value}]\n"
 }
-derive_log $folder cosim_unknown_flag.log {
-    "ovf_flag            =  0.000000e+00\n" "ovf_flag            =  5.000000e-01\n"
-    "ovf_flag = 0\n" "ovf_flag = 0.5\n"
+proc bit_change {name from to} {
+    lassign [bit_lines $name $from] measuredFrom echoedFrom
+    lassign [bit_lines $name $to] measuredTo echoedTo
+    list $measuredFrom $measuredTo $echoedFrom $echoedTo
 }
-derive_log $folder cosim_overflow.log [list \
-    $measured "raw_word            =  1.023000e+03\n" $echoed "raw_word = 1023\n" \
-    "result_word         =  9.810000e+02\n" "result_word         =  1.003000e+03\n" \
-    "result_word = 981\n" "result_word = 1003\n" \
-    "ovf_flag            =  0.000000e+00\n" "ovf_flag            =  1.000000e+00\n" \
-    "ovf_flag = 0\n" "ovf_flag = 1\n"]
+
+derive_log $folder cosim_missing.log [list {*}[lrange [bit_change raw_data3 1 1] 0 0] "" {*}[lrange [bit_change raw_data3 1 1] 2 2] ""]
+derive_log $folder cosim_garbled.log [list "raw_data3           =  1.000000e+00\n" "raw_data3           =  nan\n" "raw_data3 = 1\n" "raw_data3 = nan\n"]
+derive_log $folder cosim_unknown_bit.log [bit_change raw_data5 0 0.5]
+derive_log $folder cosim_repeat.log [list "raw_data3 = 1\n" "raw_data3 = 1\nraw_data3 = 0\n"]
+derive_log $folder cosim_done_low.log [bit_change result_done 1 0]
+derive_log $folder cosim_done_weak.log [bit_change raw_done 1 0.85]
+derive_log $folder cosim_unknown_flag.log [bit_change raw_ovf 0 0.5]
+derive_log $folder cosim_ovf_moved.log [bit_change raw_ovf 0 1]
+set overflow [concat [bit_change raw_ovf 0 1] [bit_change result_ovf 0 1]]
+foreach bit {9 8 7 6 5 4 3 2 1 0} {
+    set value [expr {($raw >> $bit) & 1}]
+    if {!$value} {
+        lappend overflow {*}[bit_change raw_data$bit 0 1]
+    }
+}
+derive_log $folder cosim_overflow.log $overflow
 derive_log $folder cosim_awake.log {"pd_start = 1\n" "pd_start = 0\n"}
 
 # A transient that stops on its time step prints none of its values

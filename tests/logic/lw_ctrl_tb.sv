@@ -4,10 +4,23 @@
 
 module lw_ctrl_tb;
 
-  localparam real PERIOD      = 4.0;
-  localparam int  WAKE_CYCLES = 375;
-  localparam int  PEDESTAL    = 23;
-  localparam real TOLERANCE   = 0.001;
+  localparam real PERIOD          = 4.0;
+  localparam int  WAKE_CYCLES     = 375;
+  localparam int  PEDESTAL_RESET  = 23;
+  localparam int  RESULT_CYCLES   = 4;
+  localparam int  CAL_SAMPLE      = 64;
+  localparam int  ZERO_TARGET     = 8;
+  localparam int  TARGET          = 900;
+  localparam real CAL_LIMIT       = 80000.0;
+  localparam real TOLERANCE       = 0.001;
+  localparam int  MAX_CONVERSIONS = 24;
+
+  // Trigger edge to done at the reset pedestal: wake, hold, pedestal, count and result
+  localparam int  CONVERSION_CYCLES = WAKE_CYCLES + 2 + PEDESTAL_RESET + 1024 + RESULT_CYCLES;
+
+  // Stand-in channel settings: nominal slope in V/us, offset sigma and the nominal count in mV
+  localparam real NOMINAL_SLOPE = 0.125;
+  localparam real SIGMA_MV      = 2.5;
 
   localparam logic [1:0] SOURCE_SIG  = 2'd0;
   localparam logic [1:0] SOURCE_ZERO = 2'd1;
@@ -23,6 +36,8 @@ module lw_ctrl_tb;
   logic [6:0] trim_in;
   logic       wr_zero;
   logic [9:0] zero_in;
+  logic       wr_pedestal;
+  logic [6:0] pedestal_in;
 
   logic       pd;
   logic       s_sig;
@@ -30,6 +45,7 @@ module lw_ctrl_tb;
   logic       s_ref;
   logic       ramp_rst;
   logic [6:0] trim;
+  logic [6:0] pedestal;
   logic [9:0] result;
   logic [9:0] raw;
   logic [9:0] zero;
@@ -39,6 +55,13 @@ module lw_ctrl_tb;
   logic       cal_done;
   logic       cal_fail;
   logic       missed;
+
+  // The controller's comparator input: the hand-driven cmp, or the stand-in channel's
+  bit   use_channel;
+  logic channel_cmp;
+  logic dut_cmp;
+
+  assign dut_cmp = use_channel ? channel_cmp : cmp;
 
   int  passed;
   int  failed;
@@ -54,31 +77,45 @@ module lw_ctrl_tb;
   always #(PERIOD / 2) clk = ~clk;
 
   lw_ctrl dut (
-    .clk     (clk),
-    .rst_n   (rst_n),
-    .trig    (trig),
-    .sel     (sel),
-    .cal_req (cal_req),
-    .cmp     (cmp),
-    .wr_trim (wr_trim),
-    .trim_in (trim_in),
-    .wr_zero (wr_zero),
-    .zero_in (zero_in),
+    .clk        (clk),
+    .rst_n      (rst_n),
+    .trig       (trig),
+    .sel        (sel),
+    .cal_req    (cal_req),
+    .cmp        (dut_cmp),
+    .wr_trim    (wr_trim),
+    .trim_in    (trim_in),
+    .wr_zero    (wr_zero),
+    .zero_in    (zero_in),
+    .wr_pedestal(wr_pedestal),
+    .pedestal_in(pedestal_in),
+    .pd         (pd),
+    .s_sig      (s_sig),
+    .s_zero     (s_zero),
+    .s_ref      (s_ref),
+    .ramp_rst   (ramp_rst),
+    .trim       (trim),
+    .pedestal   (pedestal),
+    .result     (result),
+    .raw        (raw),
+    .zero       (zero),
+    .done       (done),
+    .busy       (busy),
+    .ovf        (ovf),
+    .cal_done   (cal_done),
+    .cal_fail   (cal_fail),
+    .missed     (missed)
+  );
+
+  // The channel stand-in, on the analog channel's control pins
+  lw_channel_standin channel (
     .pd      (pd),
     .s_sig   (s_sig),
     .s_zero  (s_zero),
     .s_ref   (s_ref),
     .ramp_rst(ramp_rst),
     .trim    (trim),
-    .result  (result),
-    .raw     (raw),
-    .zero    (zero),
-    .done    (done),
-    .busy    (busy),
-    .ovf     (ovf),
-    .cal_done(cal_done),
-    .cal_fail(cal_fail),
-    .missed  (missed)
+    .cmp     (channel_cmp)
   );
 
   // Record output edges
@@ -86,10 +123,11 @@ module lw_ctrl_tb;
   always @(posedge done) done_rise = $realtime;
 
   // Watch for unknown outputs
-  always @(clk or pd or s_sig or s_zero or s_ref or ramp_rst or trim or result or raw or zero or
-           done or busy or ovf or cal_done or cal_fail or missed) begin
-    if (watching && !all_known({pd, s_sig, s_zero, s_ref, ramp_rst, trim, result, raw, zero,
-                                done, busy, ovf, cal_done, cal_fail, missed})) begin
+  // The reduction XOR of the outputs is unknown as soon as one bit is, and costs far less at
+  // every clock edge than the bit-by-bit test.
+  always @(clk or pd or s_sig or s_zero or s_ref or ramp_rst or trim or pedestal or result or
+           raw or zero or done or busy or ovf or cal_done or cal_fail or missed) begin
+    if (watching && (^outputs()) === 1'bx) begin
       unknowns++;
     end
   end
@@ -102,6 +140,120 @@ module lw_ctrl_tb;
     end
     if (watching && (int'(s_sig) + int'(s_zero) + int'(s_ref) > 1)) begin
       overlaps++;
+    end
+  end
+
+  // Record each conversion of a calibration
+  // Every event has its own counter, so that the order of processes woken by one clock edge
+  // does not matter. Index k of each array belongs to conversion k.
+  bit         recording;
+  int         cal_starts;
+  int         wakes;
+  int         sleeps;
+  int         done_rises;
+  int         closes;
+  int         opens;
+  int         releases;
+  int         resets;
+  int         trim_moves;
+  real        last_trim_move;
+  real        cal_start;
+  real        cal_end;
+  logic [1:0] conv_source   [MAX_CONVERSIONS];
+  real        conv_close    [MAX_CONVERSIONS];
+  real        conv_open     [MAX_CONVERSIONS];
+  real        conv_release  [MAX_CONVERSIONS];
+  real        conv_reset    [MAX_CONVERSIONS];
+  logic [6:0] conv_trim     [MAX_CONVERSIONS];
+  logic [6:0] conv_trim_open[MAX_CONVERSIONS];
+  real        conv_crossing [MAX_CONVERSIONS];
+  real        conv_trim_lead[MAX_CONVERSIONS];
+
+  // The last checked calibration's search code and the distances of code and code + 1 from 900
+  int         search_code;
+  int         search_miss;
+  int         search_next_miss;
+  logic [9:0] conv_raw      [MAX_CONVERSIONS];
+  logic       conv_ovf      [MAX_CONVERSIONS];
+
+  always @(posedge busy) begin
+    if (recording) begin
+      cal_start      = $realtime;
+      last_trim_move = $realtime;
+      cal_starts++;
+    end
+  end
+
+  always @(trim) begin
+    if (recording) begin
+      last_trim_move = $realtime;
+    end
+  end
+
+  always @(negedge busy) begin
+    if (recording) begin
+      cal_end = $realtime;
+    end
+  end
+
+  always @(negedge pd) begin
+    if (recording) begin
+      wakes++;
+    end
+  end
+
+  always @(posedge pd) begin
+    if (recording) begin
+      sleeps++;
+    end
+  end
+
+  always @(posedge done) begin
+    if (recording) begin
+      done_rises++;
+    end
+  end
+
+  always @(posedge s_sig or posedge s_zero or posedge s_ref) begin
+    if (recording && closes < MAX_CONVERSIONS) begin
+      conv_close[closes]  = $realtime;
+      conv_source[closes] = s_zero ? SOURCE_ZERO : (s_ref ? SOURCE_REF : SOURCE_SIG);
+      closes++;
+    end
+  end
+
+  always @(negedge s_sig or negedge s_zero or negedge s_ref) begin
+    if (recording && opens < MAX_CONVERSIONS) begin
+      conv_open[opens]      = $realtime;
+      conv_trim_open[opens] = trim;
+      opens++;
+    end
+  end
+
+  always @(negedge ramp_rst) begin
+    if (recording && releases < MAX_CONVERSIONS) begin
+      conv_release[releases]   = $realtime;
+      conv_trim[releases]      = trim;
+      conv_trim_lead[releases] = $realtime - last_trim_move;
+      releases++;
+    end
+  end
+
+  // raw was loaded two cycles before the ramp is reset again, and nothing loads it at that edge
+  always @(posedge ramp_rst) begin
+    if (recording && resets < releases) begin
+      conv_reset[resets]    = $realtime;
+      conv_raw[resets]      = raw;
+      conv_ovf[resets]      = ovf;
+      conv_crossing[resets] = channel.crossing;
+      resets++;
+    end
+  end
+
+  // The trim holds from the switch opening until the ramp is reset
+  always @(negedge clk) begin
+    if (recording && !ramp_rst && releases > 0 && trim !== conv_trim[releases-1]) begin
+      trim_moves++;
     end
   end
 
@@ -121,10 +273,20 @@ module lw_ctrl_tb;
     $fflush();
   endtask
 
+  task automatic info(input string what);
+    $display("  info  %s", what);
+    $fflush();
+  endtask
+
+  function automatic logic [63:0] outputs();
+    return {9'd0, pd, s_sig, s_zero, s_ref, ramp_rst, trim, pedestal, result, raw, zero, done,
+            busy, ovf, cal_done, cal_fail, missed};
+  endfunction
+
   // Test every bit by hand
   // Icarus 13 can report a known concatenation wider than 32 bits as unknown in $isunknown.
-  function automatic bit all_known(input logic [47:0] value);
-    for (int i = 0; i < 48; i++) begin
+  function automatic bit all_known(input logic [63:0] value);
+    for (int i = 0; i < 64; i++) begin
       if (value[i] !== 1'b0 && value[i] !== 1'b1) begin
         return 1'b0;
       end
@@ -136,15 +298,76 @@ module lw_ctrl_tb;
     return (value > expected - TOLERANCE) && (value < expected + TOLERANCE);
   endfunction
 
+  function automatic int clamp_pedestal(input int zero_count);
+    int value;
+    value = zero_count - ZERO_TARGET;
+    return (value < 0) ? 0 : ((value > 127) ? 127 : value);
+  endfunction
+
+  // Count of an edge crossing ns after the ramp's release, pedestal cycles before the count
+  // A crossing before the count (or before the release) reads 0, and one after the window
+  // reads 1023 with ovf.
+  function automatic int count_of(input real crossing, input int pedestal_cycles);
+    real since;
+    since = crossing - pedestal_cycles * PERIOD;
+    if (since < 0.0) begin
+      return 0;
+    end
+    if (since >= 1024 * PERIOD) begin
+      return -1;
+    end
+    return $rtoi($floor(since / PERIOD));
+  endfunction
+
+  // Whether a conversion's word matches its crossing, either side of a clock edge it sits on
+  function automatic bit count_matches(input real crossing, input int pedestal_cycles,
+                                       input logic [9:0] value, input logic value_ovf);
+    int early;
+    int late;
+    bit matched;
+    early = count_of(crossing - 0.01, pedestal_cycles);
+    late  = count_of(crossing + 0.01, pedestal_cycles);
+    matched = 1'b0;
+    if (early < 0) begin
+      matched = value_ovf && value == 10'd1023;
+    end else begin
+      matched = !value_ovf && value == 10'(early);
+    end
+    if (late < 0) begin
+      matched = matched || (value_ovf && value == 10'd1023);
+    end else begin
+      matched = matched || (!value_ovf && value == 10'(late));
+    end
+    return matched;
+  endfunction
+
+  // A pair's distance from 900; an overflow in either conversion is farthest
+  function automatic int pair_miss(input int zero_count, input bit zero_ovf, input int ref_count,
+                                   input bit ref_ovf);
+    int distance;
+    if (zero_ovf || ref_ovf) begin
+      return 4096;
+    end
+    distance = ref_count - zero_count - TARGET;
+    return (distance < 0) ? -distance : distance;
+  endfunction
+
+  function automatic bit pair_slow(input int zero_count, input bit zero_ovf, input int ref_count,
+                                   input bit ref_ovf);
+    return zero_ovf || ref_ovf || (ref_count - zero_count > TARGET);
+  endfunction
+
   task automatic idle_inputs();
-    trig    = 1'b0;
-    sel     = SOURCE_SIG;
-    cal_req = 1'b0;
-    cmp     = 1'b0;
-    wr_trim = 1'b0;
-    trim_in = '0;
-    wr_zero = 1'b0;
-    zero_in = '0;
+    trig        = 1'b0;
+    sel         = SOURCE_SIG;
+    cal_req     = 1'b0;
+    cmp         = 1'b0;
+    wr_trim     = 1'b0;
+    trim_in     = '0;
+    wr_zero     = 1'b0;
+    zero_in     = '0;
+    wr_pedestal = 1'b0;
+    pedestal_in = '0;
   endtask
 
   task automatic reset_release();
@@ -169,7 +392,15 @@ module lw_ctrl_tb;
     wr_zero = 1'b0;
   endtask
 
-  // Trigger a conversion and return at the count's first edge
+  task automatic write_pedestal(input logic [6:0] value);
+    @(negedge clk);
+    pedestal_in = value;
+    wr_pedestal = 1'b1;
+    @(negedge clk);
+    wr_pedestal = 1'b0;
+  endtask
+
+  // Trigger a conversion and return at the ramp's release, with the count's first edge known
   task automatic start(input logic [1:0] source);
     @(negedge clk);
     trig = 1'b1;
@@ -181,7 +412,7 @@ module lw_ctrl_tb;
     sel  = SOURCE_SIG;
     @(negedge ramp_rst);
     ramp_release = $realtime;
-    count_start  = ramp_release + PEDESTAL * PERIOD;
+    count_start  = ramp_release + pedestal * PERIOD;
   endtask
 
   task automatic cmp_rise_at(input real when);
@@ -207,12 +438,247 @@ module lw_ctrl_tb;
                     cycle, offset, expected_raw, expected_result, expected_ovf, raw, result, ovf));
   endtask
 
+  // ---------------------------------------------------------------------------------------------
+  // Calibration cases
+
+  // Set the stand-in channel: the code whose slope is the nominal 0.125 V/us (900 counts between
+  // zero and reference), the signal-path offset in mV and the comparator's delay in ns
+  task automatic channel_setup(input real ideal, input real offset_mv, input real delay_ns);
+    channel.base   = NOMINAL_SLOPE / (0.7 + 0.6 * ideal / 127.0);
+    channel.offset = offset_mv / 1000.0;
+    channel.delay  = delay_ns;
+  endtask
+
+  // The count the stand-in gives a level at a code without pedestal, -1 for an overflow
+  function automatic int standin_count(input real level, input logic [6:0] code);
+    return count_of(channel.crossing_after(level, code), 0);
+  endfunction
+
+  // The smallest distance from 900 over every code, on the stand-in's own counts
+  function automatic int best_miss();
+    int best;
+    int zero_count;
+    int ref_count;
+    int distance;
+    best = 4096;
+    for (int code = 0; code < 128; code++) begin
+      zero_count = standin_count(channel.v_zero, 7'(code));
+      ref_count  = standin_count(channel.v_ref, 7'(code));
+      distance   = pair_miss(zero_count, zero_count < 0, ref_count, ref_count < 0);
+      if (distance < best) begin
+        best = distance;
+      end
+    end
+    return best;
+  endfunction
+
+  task automatic recording_clear();
+    cal_starts = 0;
+    wakes      = 0;
+    sleeps     = 0;
+    done_rises = 0;
+    closes     = 0;
+    opens      = 0;
+    releases   = 0;
+    resets     = 0;
+    trim_moves = 0;
+    last_trim_move = 0.0;
+    cal_start  = 0.0;
+    cal_end    = 0.0;
+  endtask
+
+  // Request a calibration while asleep and return once it is over
+  task automatic calibrate();
+    recording_clear();
+    recording = 1'b1;
+    @(negedge clk);
+    cal_req = 1'b1;
+    @(posedge busy);
+    #(PERIOD * 3);
+    check(!cal_done && !cal_fail && !done,
+          "cal_done, cal_fail and done low once the calibration runs");
+    @(negedge busy);
+    @(negedge clk);
+    cal_req   = 1'b0;
+    recording = 1'b0;
+  endtask
+
+  // Check a recorded calibration against the search, replayed on its own conversions
+  // Returns the kept code and the count of conversions.
+  task automatic check_calibration(input string label, output int kept, output int conversions);
+    int  code;
+    int  trial;
+    int  index;
+    int  pedestal_cycles;
+    int  last;
+    bit  tried     [129];
+    int  miss      [129];
+    int  zero_count[129];
+    bit  pairs_ok;
+    bit  timing_ok;
+    bit  counts_ok;
+    bit  sources_ok;
+    bit  expected_fail;
+    int  length;
+    int  best;
+    real lead;
+
+    conversions = resets;
+    last        = resets - 1;
+    length      = $rtoi((cal_end - cal_start) / PERIOD + 0.5);
+    info($sformatf("%s: %0d conversions in %0d cycles (%0.2f us)", label, conversions, length,
+                   (cal_end - cal_start) / 1000.0));
+
+    check(cal_starts == 1 && wakes == 1 && sleeps == 1,
+          $sformatf("%s: one wake, awake through the calibration (%0d starts %0d wakes %0d sleeps)",
+                    label, cal_starts, wakes, sleeps));
+    check(closes == conversions && opens == conversions && releases == conversions &&
+          (conversions == 15 || conversions == 17),
+          $sformatf("%s: 15 or 17 conversions, each sampled once (%0d %0d %0d %0d)", label,
+                    closes, opens, releases, resets));
+    check(cal_end - cal_start < CAL_LIMIT,
+          $sformatf("%s: calibration under 80 us (%0d cycles)", label, length));
+    check(done_rises == 0, $sformatf("%s: done stays low through the calibration", label));
+    check(trim_moves == 0, $sformatf("%s: trim steady from each switch opening to the ramp reset",
+                                     label));
+    lead = conv_trim_lead[0];
+    for (int k = 1; k < conversions; k++) begin
+      if (conv_trim_lead[k] < lead) begin
+        lead = conv_trim_lead[k];
+      end
+    end
+    check(lead >= 40 * PERIOD,
+          $sformatf("%s: trim set at least 40 cycles before each release (%0d)", label,
+                    $rtoi(lead / PERIOD + 0.5)));
+
+    // Timing of every conversion
+    timing_ok = near(conv_close[0], cal_start + WAKE_CYCLES * PERIOD);
+    for (int k = 0; k < conversions; k++) begin
+      pedestal_cycles = (k == last) ? int'(pedestal) : 0;
+      timing_ok = timing_ok && near(conv_open[k] - conv_close[k], CAL_SAMPLE * PERIOD);
+      timing_ok = timing_ok && near(conv_release[k] - conv_open[k], 2 * PERIOD);
+      timing_ok = timing_ok && near(conv_reset[k] - conv_release[k],
+                                    (pedestal_cycles + 1024 + RESULT_CYCLES) * PERIOD);
+      if (k < last) begin
+        timing_ok = timing_ok && near(conv_close[k+1], conv_reset[k]);
+      end
+    end
+    timing_ok = timing_ok && near(cal_end, conv_reset[last]);
+    check(timing_ok,
+          $sformatf("%s: wake %0d cycles, then 64 sample, 2 hold, pedestal, 1024 count, 4 result",
+                    label, WAKE_CYCLES));
+
+    // Every word against the stand-in's crossing
+    counts_ok = 1'b1;
+    for (int k = 0; k < conversions; k++) begin
+      pedestal_cycles = (k == last) ? int'(pedestal) : 0;
+      if (!count_matches(conv_crossing[k], pedestal_cycles, conv_raw[k], conv_ovf[k])) begin
+        counts_ok = 1'b0;
+        info($sformatf("conversion %0d: crossing %0.3f ns, pedestal %0d, got raw %0d ovf %0d", k,
+                       conv_crossing[k], pedestal_cycles, conv_raw[k], conv_ovf[k]));
+      end
+    end
+    check(counts_ok,
+          $sformatf("%s: every conversion reads the count of its comparator edge", label));
+
+    // Replay the search
+    for (int c = 0; c < 129; c++) begin
+      tried[c] = 1'b0;
+      miss[c]  = 4096;
+    end
+    code       = 0;
+    index      = 0;
+    pairs_ok   = 1'b1;
+    sources_ok = 1'b1;
+    for (int bit_value = 64; bit_value >= 1; bit_value /= 2) begin
+      trial = code | bit_value;
+      if (index + 1 <= last) begin
+        pairs_ok   = pairs_ok && conv_trim[index] == 7'(trial) && conv_trim[index+1] == 7'(trial) &&
+                     conv_trim_open[index] == 7'(trial) && conv_trim_open[index+1] == 7'(trial);
+        sources_ok = sources_ok && conv_source[index] == SOURCE_ZERO &&
+                     conv_source[index+1] == SOURCE_REF;
+        tried[trial]      = 1'b1;
+        zero_count[trial] = int'(conv_raw[index]);
+        miss[trial]       = pair_miss(int'(conv_raw[index]), conv_ovf[index],
+                                      int'(conv_raw[index+1]), conv_ovf[index+1]);
+        if (pair_slow(int'(conv_raw[index]), conv_ovf[index], int'(conv_raw[index+1]),
+                      conv_ovf[index+1])) begin
+          code = trial;
+        end
+      end
+      index += 2;
+    end
+    check(pairs_ok && sources_ok,
+          $sformatf("%s: zero then reference at the same trial code in every search pair", label));
+
+    if (!tried[code]) begin
+      check(code == 0 && conversions == 17 && conv_trim[14] == 7'd0 && conv_trim[15] == 7'd0 &&
+            conv_source[14] == SOURCE_ZERO && conv_source[15] == SOURCE_REF,
+            $sformatf("%s: the untried code %0d converted as one more pair", label, code));
+      tried[code]      = 1'b1;
+      zero_count[code] = int'(conv_raw[14]);
+      miss[code]       = pair_miss(int'(conv_raw[14]), conv_ovf[14], int'(conv_raw[15]),
+                                   conv_ovf[15]);
+      index += 2;
+    end else begin
+      check(conversions == 15, $sformatf("%s: no more pairs when code %0d and code + 1 were tried",
+                                         label, code));
+    end
+    check(code == 127 || tried[code + 1],
+          $sformatf("%s: code and code + 1 both converted after the search", label));
+
+    kept = code;
+    if (code < 127 && tried[code + 1] && miss[code + 1] < miss[code]) begin
+      kept = code + 1;
+    end
+    search_code = code;
+    search_miss = miss[code];
+    search_next_miss = (code < 127) ? miss[code + 1] : 4096;
+    info($sformatf("%s: search code %0d, kept %0d (miss %0d against %0d), pedestal %0d, ZERO %0d",
+                   label, code, kept, miss[kept],
+                   miss[(kept == code && code < 127) ? code + 1 : code], pedestal, zero));
+
+    check(trim == 7'(kept) && conv_trim[last] == 7'(kept),
+          $sformatf("%s: trim holds the nearer code %0d (got %0d)", label, kept, trim));
+    best = best_miss();
+    check(miss[kept] <= best + 1,
+          $sformatf("%s: kept code within a count of the best over all codes (%0d against %0d)",
+                    label, miss[kept], best));
+    check(int'(pedestal) == clamp_pedestal(int'(zero_count[kept])),
+          $sformatf("%s: pedestal = kept zero count %0d - 8, clamped (got %0d)", label,
+                    zero_count[kept], pedestal));
+    check(index == last && conv_source[last] == SOURCE_ZERO && zero == conv_raw[last],
+          $sformatf("%s: ZERO is the final zero conversion at the kept code and pedestal", label));
+    expected_fail = (kept == 0) || (kept == 127) || (zero == 10'd0);
+    check(cal_done && cal_fail == expected_fail && pd && !busy,
+          $sformatf("%s: cal_done high, cal_fail %0d, asleep after the calibration", label,
+                    expected_fail));
+  endtask
+
+  // ---------------------------------------------------------------------------------------------
+
+  int  kept;
+  int  conversions;
+  real sweep_ideal;
+  real sweep_offset;
+  logic [6:0] held_trim;
+  logic [6:0] held_pedestal;
+  logic [9:0] held_zero;
+  int  nominal_kept;
+  int  nominal_pedestal;
+  int  nominal_zero;
+  int  nominal_conversions;
+
   initial begin
-    passed   = 0;
-    failed   = 0;
-    unknowns = 0;
-    overlaps = 0;
-    watching = 1'b0;
+    passed      = 0;
+    failed      = 0;
+    unknowns    = 0;
+    overlaps    = 0;
+    watching    = 1'b0;
+    recording   = 1'b0;
+    use_channel = 1'b1;
+    recording_clear();
+    channel_setup(61.7, 0.0, 1.3);
 
     // Reset
     note("reset");
@@ -222,9 +688,7 @@ module lw_ctrl_tb;
     rst_n   = 1'b0;
     #1;
     watching = 1'b1;
-    check(all_known({pd, s_sig, s_zero, s_ref, ramp_rst, trim, result, raw, zero, done, busy,
-                     ovf, cal_done, cal_fail, missed}),
-          "every output known in reset before the first clock edge");
+    check(all_known(outputs()), "every output known in reset before the first clock edge");
 
     // Check the reset values after two edges in reset
     // A two-state simulator (Verilator) starts the reset flops low, so it sees no reset edge and
@@ -232,37 +696,49 @@ module lw_ctrl_tb;
     repeat (2) @(negedge clk);
     check(pd && ramp_rst && !s_sig && !s_zero && !s_ref && !busy && !done && !ovf && !missed,
           "reset asleep with switches open and ramp held");
-    check(trim == 7'd64 && zero == 10'd0 && raw == 10'd0 && result == 10'd0,
+    check(trim == 7'd64 && zero == 10'd0 && raw == 10'd0 && result == 10'd0 && pedestal == 7'd23,
           "reset register values");
     check(!cal_done && !cal_fail, "calibration flags low in reset");
+
+    // A calibration request held high through reset starts the calibration at release
+    note("calibration request held through reset");
+    recording_clear();
+    recording = 1'b1;
     reset_release();
-    repeat (10) @(negedge clk);
-    check(all_known({pd, s_sig, s_zero, s_ref, ramp_rst, trim, result, raw, zero, done, busy,
-                     ovf, cal_done, cal_fail, missed}),
-          "every output known after reset release");
-    check(pd && !busy && !missed,
-          "trigger and calibration request held through reset leave the channel asleep");
-    check(!cal_done && !cal_fail, "calibration request completes nothing");
-    trig    = 1'b0;
+    check(all_known(outputs()), "every output known after reset release");
+    check(busy && !pd && !missed && !cal_done && !cal_fail,
+          "calibration running after release, the held trigger not missed");
+    repeat (20) @(negedge clk);
+    check(!s_sig && !s_zero && !s_ref && ramp_rst && trim == 7'd64,
+          "calibration wakes with every switch open, the ramp held and trim at the first trial 64");
+    trig = 1'b0;
+    @(negedge busy);
+    @(negedge clk);
+    recording = 1'b0;
+    check_calibration("at release", nominal_kept, nominal_conversions);
+    check(!missed, "trigger held through reset and released during the calibration is not missed");
+    check(zero >= 10'(ZERO_TARGET - 1) && zero <= 10'(ZERO_TARGET + 1),
+          $sformatf("ZERO after calibration at 8 +- 1 (got %0d)", zero));
+    nominal_pedestal = int'(pedestal);
+    nominal_zero     = int'(zero);
+    repeat (20) @(negedge clk);
+    check(pd && !busy && cal_done, "cal_req still high after the calibration starts nothing more");
     cal_req = 1'b0;
     repeat (2) @(negedge clk);
+
+    // Later cases drive the comparator by hand unless they say otherwise
+    use_channel = 1'b0;
 
     // Register writes
     note("register writes while asleep");
     write_trim(7'd75);
     write_zero(10'd17);
+    write_pedestal(7'd23);
     check(trim == 7'd75, "trim written");
     check(zero == 10'd17, "zero written");
+    check(pedestal == 7'd23, "pedestal written");
     check(!missed && pd && !busy, "writes while asleep set nothing else");
-
-    // Calibration request while asleep
-    note("calibration request while asleep");
-    @(negedge clk);
-    cal_req = 1'b1;
-    repeat (20) @(negedge clk);
-    check(pd && !busy && !missed && !cal_done, "calibration request leaves the channel asleep");
-    cal_req = 1'b0;
-    @(negedge clk);
+    check(cal_done && !cal_fail, "writes leave the calibration flags");
 
     // Signal conversion and its timing
     note("signal conversion with an edge at count 517");
@@ -271,10 +747,10 @@ module lw_ctrl_tb;
           $sformatf("sample switch opens %0d cycles after the trigger edge", WAKE_CYCLES));
     check(near(ramp_release, trigger_edge + (WAKE_CYCLES + 2) * PERIOD),
           "ramp released 2 cycles after the switch opens");
-    #(count_start - $realtime - PERIOD - 1.0);
-    check(dut.latch_clear && dut.gray == 10'd0, "latch held clear until the last pedestal cycle");
-    #(2.0);
-    check(!dut.latch_clear && dut.gray == 10'd0, "latch released one cycle before the count");
+    #(PERIOD / 2);
+    check(!dut.latch_clear && dut.gray == 10'd0, "latch armed with the ramp's release");
+    #(count_start - $realtime - PERIOD / 2);
+    check(!dut.latch_clear && dut.gray == 10'd0, "counter still 0 in the last pedestal cycle");
     #(PERIOD);
     check(dut.gray == 10'd0, "counter reads 0 in the count's first cycle");
     #(PERIOD * 517);
@@ -283,9 +759,12 @@ module lw_ctrl_tb;
     finish_conversion();
     check(raw == 10'd517 && result == 10'd500 && !ovf,
           $sformatf("raw 517 result 500 without ovf (got %0d %0d %0d)", raw, result, ovf));
-    check(near(done_rise, count_start + (1024 + 3) * PERIOD),
-          "done rises 3 cycles after the window closes");
+    check(near(done_rise, count_start + (1024 + RESULT_CYCLES) * PERIOD),
+          "done rises 4 cycles after the window closes");
+    check(near(done_rise, trigger_edge + CONVERSION_CYCLES * PERIOD),
+          "done rises 1428 cycles after the trigger edge at pedestal 23");
     check(pd && ramp_rst && !busy && done, "asleep with done held after the conversion");
+    check(cal_done && !cal_fail, "a conversion leaves the calibration flags");
 
     // Edges across the window
     note("edges across the count window");
@@ -340,10 +819,26 @@ module lw_ctrl_tb;
     check(raw == 10'd0 && !ovf,
           $sformatf("high at the start wins over a later edge (got %0d ovf %0d)", raw, ovf));
 
+    // An edge in the pedestal that is gone when the count starts
+    note("comparator edge during the pedestal phase");
+    start(SOURCE_SIG);
+    cmp_rise_at(count_start - 15 * PERIOD + 1.0);
+    #(5 * PERIOD);
+    cmp = 1'b0;
+    #(count_start - $realtime + 3 * PERIOD);
+    check(dut.hit && dut.hit_gray == 10'd0 && !dut.started_high,
+          "an edge in the pedestal is latched as Gray 0, the comparator low at the count's start");
+    #(400 * PERIOD);
+    cmp = 1'b1;
+    finish_conversion();
+    check(raw == 10'd0 && result == 10'd0 && !ovf,
+          $sformatf("an edge in the pedestal gives raw 0 without ovf (got %0d ovf %0d)", raw, ovf));
+
     // Input selection and break before make
     note("break before make for each input");
     start(SOURCE_ZERO);
-    check(near(ramp_release - switch_open, 2 * PERIOD), "zero switch opens 2 cycles before release");
+    check(near(ramp_release - switch_open, 2 * PERIOD),
+          "zero switch opens 2 cycles before release");
     finish_conversion();
     start(SOURCE_REF);
     check(near(ramp_release - switch_open, 2 * PERIOD), "ref switch opens 2 cycles before release");
@@ -385,6 +880,72 @@ module lw_ctrl_tb;
           $sformatf("no switch closed while the ramp runs or asleep, none together (%0d seen)",
                     overlaps));
 
+    // Pedestal register across its range, with no edge on the reference
+    // A stale edge left in the latch would read as a count, so each of these conversions follows
+    // one with an early edge.
+    note("pedestals of 0, 1 and 127 with no edge on the reference");
+    for (int i = 0; i < 3; i++) begin
+      int value;
+      value = (i == 0) ? 0 : ((i == 1) ? 1 : 127);
+      write_pedestal(7'(value));
+      check(pedestal == 7'(value) && !missed, $sformatf("pedestal %0d written", value));
+      start(SOURCE_ZERO);
+      cmp_rise_at(count_start + 5 * PERIOD + 1.0);
+      finish_conversion();
+      check(raw == 10'd5 && !ovf, $sformatf("pedestal %0d: an edge at count 5 reads 5 (got %0d)",
+                                            value, raw));
+      start(SOURCE_REF);
+      check(near(ramp_release, trigger_edge + (WAKE_CYCLES + 2) * PERIOD),
+            $sformatf("pedestal %0d: ramp released 2 cycles after the switch opens", value));
+      #(PERIOD / 2);
+      check(!dut.latch_clear && !dut.hit,
+            $sformatf("pedestal %0d: latch cleared and armed at the release", value));
+      #(count_start - $realtime + PERIOD / 2);
+      check(dut.gray == 10'd0,
+            $sformatf("pedestal %0d: counter 0 in the count's first cycle", value));
+      #(PERIOD);
+      check(dut.gray == 10'd1,
+            $sformatf("pedestal %0d: count starts %0d cycles after the release", value, value));
+      finish_conversion();
+      check(ovf && raw == 10'd1023 && !dut.hit,
+            $sformatf("pedestal %0d: no edge gives ovf with raw 1023 (got ovf %0d raw %0d)", value,
+                      ovf, raw));
+      check(near(done_rise, ramp_release + (value + 1024 + RESULT_CYCLES) * PERIOD),
+            $sformatf("pedestal %0d: done %0d cycles after the release", value,
+                      value + 1024 + RESULT_CYCLES));
+    end
+
+    note("pedestal 0 keeps the edge already there at the count's first edge");
+    write_pedestal(7'd0);
+    start(SOURCE_SIG);
+    finish_conversion();
+    @(negedge clk);
+    cmp = 1'b1;
+    start(SOURCE_SIG);
+    finish_conversion();
+    check(raw == 10'd0 && !ovf,
+          $sformatf("pedestal 0: comparator high at the release gives raw 0 (got %0d ovf %0d)",
+                    raw, ovf));
+    start(SOURCE_SIG);
+    cmp_rise_at(ramp_release - 1.0);
+    finish_conversion();
+    check(raw == 10'd0 && !ovf,
+          $sformatf("pedestal 0: an edge just before the release gives raw 0 (got %0d ovf %0d)",
+                    raw, ovf));
+    start(SOURCE_SIG);
+    cmp_rise_at(ramp_release + 1.0);
+    finish_conversion();
+    check(raw == 10'd0 && !ovf,
+          $sformatf("pedestal 0: an edge in the count's first cycle gives raw 0 (got %0d ovf %0d)",
+                    raw, ovf));
+    start(SOURCE_SIG);
+    cmp_rise_at(ramp_release + PERIOD + 1.0);
+    finish_conversion();
+    check(raw == 10'd1 && !ovf,
+          $sformatf("pedestal 0: an edge in the second cycle gives raw 1 (got %0d ovf %0d)",
+                    raw, ovf));
+    write_pedestal(7'd23);
+
     // Requests while busy
     note("trigger while busy");
     check(!missed, "missed clear before the case");
@@ -402,7 +963,8 @@ module lw_ctrl_tb;
         trig = 1'b0;
       end
     join
-    check(missed && raw == 10'd100 && near(done_rise, trigger_edge + 1427 * PERIOD),
+    check(missed && raw == 10'd100 &&
+          near(done_rise, trigger_edge + CONVERSION_CYCLES * PERIOD),
           "trigger ignored, missed set, conversion unchanged");
     repeat (5) @(negedge clk);
     check(missed && pd, "missed stays set after the conversion");
@@ -421,8 +983,11 @@ module lw_ctrl_tb;
         cal_req = 1'b1;
       end
     join
-    check(missed && raw == 10'd200 && !cal_done && !cal_fail,
-          "calibration request ignored, missed set");
+    check(missed && raw == 10'd200 && cal_done && !cal_fail,
+          "calibration request ignored, missed set, calibration flags kept");
+    repeat (20) @(negedge clk);
+    check(pd && !busy && trim == 7'd75,
+          "cal_req held high after the conversion starts no calibration");
     cal_req = 1'b0;
     @(negedge clk);
 
@@ -453,7 +1018,7 @@ module lw_ctrl_tb;
       end
       begin
         @(negedge ramp_rst);
-        #(PEDESTAL * PERIOD + 1024 * PERIOD + 2.0);
+        #(PEDESTAL_RESET * PERIOD + 1024 * PERIOD + 2.0);
         zero_in = 10'd5;
         wr_zero = 1'b1;
         #(PERIOD);
@@ -462,15 +1027,275 @@ module lw_ctrl_tb;
     join
     check(missed && zero == 10'd17 && result == 10'd1006, "zero write ignored, missed set");
 
+    note("pedestal write while busy");
+    fork
+      begin
+        start(SOURCE_SIG);
+        check(!missed, "missed cleared by the accepted trigger");
+        cmp_rise_at(count_start + 40 * PERIOD + 1.0);
+        finish_conversion();
+      end
+      begin
+        @(negedge ramp_rst);
+        #(5 * PERIOD + 2.0);
+        pedestal_in = 7'd0;
+        wr_pedestal = 1'b1;
+        #(PERIOD);
+        wr_pedestal = 1'b0;
+      end
+    join
+    check(missed && pedestal == 7'd23 && raw == 10'd40,
+          "pedestal write in the pedestal ignored, missed set, count unchanged");
+
+    // Calibrations on the stand-in channel
+    use_channel = 1'b1;
+
+    note("calibration on a cal_req edge while asleep, the pedestal register at 77");
+    write_pedestal(7'd77);
+    write_zero(10'd500);
+    check(pedestal == 7'd77, "pedestal written before the calibration");
+    channel_setup(61.7, 0.0, 1.3);
+    calibrate();
+    check_calibration("nominal", kept, conversions);
+    check(kept == nominal_kept && int'(pedestal) == nominal_pedestal && int'(zero) == nominal_zero,
+          "the search runs without pedestal whatever the register holds");
+    check(!missed, "missed clear after an undisturbed calibration");
+
+    note("calibration requests and register writes while calibrating");
+    recording_clear();
+    recording = 1'b1;
+    fork
+      begin
+        @(negedge clk);
+        cal_req = 1'b1;
+        @(negedge busy);
+        @(negedge clk);
+      end
+      begin
+        @(posedge busy);
+        #(PERIOD * 5 + 0.5);
+        check(busy && !missed, "missed clear when the calibration starts");
+        cal_req = 1'b0;
+        #(PERIOD * 100);
+        trig = 1'b1;
+        #(PERIOD * 2);
+        trig = 1'b0;
+        check(missed, "trigger during the wake ignored, missed set");
+        wait (releases == 3);
+        #(PERIOD * 200 + 0.5);
+        cal_req = 1'b1;
+        #(PERIOD * 2);
+        check(busy && resets == 2, "calibration request during a count ignored");
+        wait (closes == 6);
+        #(PERIOD * 10 + 0.5);
+        held_trim = trim;
+        trim_in   = ~held_trim;
+        wr_trim   = 1'b1;
+        #(PERIOD);
+        wr_trim = 1'b0;
+        #(PERIOD);
+        check(trim == held_trim, "trim write while sampling in a calibration ignored");
+        wait (closes == nominal_conversions);
+        #(PERIOD * 1.5);
+        held_pedestal = pedestal;
+        pedestal_in   = 7'd99;
+        wr_pedestal   = 1'b1;
+        #(PERIOD);
+        wr_pedestal = 1'b0;
+        #(PERIOD);
+        check(pedestal == held_pedestal,
+              "pedestal write while the kept code is decided ignored");
+        wait (releases == nominal_conversions);
+        #(PERIOD * 500 + 0.5);
+        held_zero     = zero;
+        held_pedestal = pedestal;
+        zero_in       = ~held_zero;
+        wr_zero       = 1'b1;
+        pedestal_in   = ~held_pedestal;
+        wr_pedestal   = 1'b1;
+        #(PERIOD);
+        wr_zero     = 1'b0;
+        wr_pedestal = 1'b0;
+        #(PERIOD);
+        check(zero == held_zero && pedestal == held_pedestal && missed,
+              "zero and pedestal writes during the final count ignored, missed still set");
+      end
+    join
+    cal_req   = 1'b0;
+    recording = 1'b0;
+    check_calibration("disturbed", kept, conversions);
+    check(kept == nominal_kept && int'(pedestal) == nominal_pedestal &&
+          int'(zero) == nominal_zero && conversions == nominal_conversions,
+          "trim, pedestal and ZERO as in the undisturbed calibration");
+    check(missed, "missed still set after the calibration");
+    start(SOURCE_SIG);
+    check(!missed, "missed cleared by the next accepted trigger");
+    finish_conversion();
+
+    note("slow channel: the reference at code 64 overflows");
+    channel_setup(100.3, 0.0, 1.3);
+    calibrate();
+    check_calibration("slow", kept, conversions);
+    check(conv_trim[1] == 7'd64 && conv_ovf[1] && !conv_ovf[0],
+          "the first trial's reference overflows");
+    check(conv_trim[2] == 7'd96, "the overflowing pair reads too slow and keeps bit 64");
+    check(!cal_fail && kept > 90 && kept < 110, $sformatf("slow channel kept code %0d", kept));
+    check(zero >= 10'(ZERO_TARGET - 1) && zero <= 10'(ZERO_TARGET + 1),
+          $sformatf("slow channel: ZERO at 8 +- 1 (got %0d)", zero));
+
+    note("a channel that needs more than code 127");
+    channel_setup(140.0, 0.0, 1.3);
+    calibrate();
+    check_calibration("top", kept, conversions);
+    check(kept == 127 && trim == 7'd127 && cal_fail && cal_done,
+          "the top of the trim kept, cal_fail set");
+    check(conversions == 15, "no pair past code 127");
+    check(zero >= 10'(ZERO_TARGET - 1) && zero <= 10'(ZERO_TARGET + 1),
+          $sformatf("top: pedestal and ZERO kept from the calibration (ZERO %0d)", zero));
+
+    note("a new calibration clears cal_fail and cal_done when it starts");
+    channel_setup(-12.0, 0.0, 1.3);
+    calibrate();
+    check_calibration("bottom", kept, conversions);
+    check(kept == 0 && trim == 7'd0 && cal_fail && cal_done,
+          "a channel that needs less than code 0: code 0 kept, cal_fail set");
+    check(conversions == 17, "code 0 converted as one more pair");
+    check(zero >= 10'(ZERO_TARGET - 1) && zero <= 10'(ZERO_TARGET + 1),
+          $sformatf("bottom: pedestal and ZERO kept from the calibration (ZERO %0d)", zero));
+
+    note("longest calibration: 17 conversions and the largest pedestal");
+    channel_setup(-12.0, 60.0, 1.3);
+    calibrate();
+    check_calibration("longest", kept, conversions);
+    check(conversions == 17 && pedestal == 7'd127,
+          $sformatf("17 conversions with the pedestal clamped at 127 (got %0d, %0d)", conversions,
+                    pedestal));
+    info($sformatf("longest calibration: %0d cycles", $rtoi((cal_end - cal_start) / PERIOD + 0.5)));
+
+    note("pedestal centring at +5 sigma of offset");
+    channel_setup(61.7, 5.0 * SIGMA_MV, 1.3);
+    calibrate();
+    check_calibration("+5 sigma", kept, conversions);
+    check(!cal_fail && zero >= 10'(ZERO_TARGET - 1) && zero <= 10'(ZERO_TARGET + 1),
+          $sformatf("+5 sigma: ZERO at 8 +- 1 (got %0d)", zero));
+    check(int'(pedestal) - nominal_pedestal >= 23 && int'(pedestal) - nominal_pedestal <= 27,
+          $sformatf("+5 sigma: pedestal 25 counts above nominal (%0d against %0d)", pedestal,
+                    nominal_pedestal));
+
+    note("pedestal centring at -5 sigma of offset");
+    channel_setup(61.7, -5.0 * SIGMA_MV, 1.3);
+    calibrate();
+    check_calibration("-5 sigma", kept, conversions);
+    check(!cal_fail && zero >= 10'(ZERO_TARGET - 1) && zero <= 10'(ZERO_TARGET + 1),
+          $sformatf("-5 sigma: ZERO at 8 +- 1 (got %0d)", zero));
+    check(nominal_pedestal - int'(pedestal) >= 23 && nominal_pedestal - int'(pedestal) <= 27,
+          $sformatf("-5 sigma: pedestal 25 counts below nominal (%0d against %0d)", pedestal,
+                    nominal_pedestal));
+
+    note("pedestal clamped at 0 below about -16 mV");
+    channel_setup(61.7, -18.0, 1.3);
+    calibrate();
+    check_calibration("-18 mV", kept, conversions);
+    check(pedestal == 7'd0 && zero > 10'd0 && zero < 10'(ZERO_TARGET) && !cal_fail,
+          $sformatf("pedestal 0, ZERO still converted below 8 (got %0d)", zero));
+
+    note("pedestal clamped at 127");
+    channel_setup(64.0, 60.0, 1.3);
+    calibrate();
+    check_calibration("+60 mV", kept, conversions);
+    check(pedestal == 7'd127 && zero > 10'(ZERO_TARGET + 1) && !cal_fail,
+          $sformatf("pedestal 127, ZERO above 8 (got %0d)", zero));
+
+    note("pedestal at the top of its range, either side of the clamp");
+    channel_setup(64.0, 48.5, 1.3);
+    calibrate();
+    check_calibration("+48.5 mV", kept, conversions);
+    check(pedestal == 7'd127 && zero == 10'(ZERO_TARGET) && !cal_fail,
+          $sformatf("kept zero count 135: pedestal 127 unclamped, ZERO 8 (got %0d, %0d)",
+                    pedestal, zero));
+    channel_setup(64.0, 49.0, 1.3);
+    calibrate();
+    check_calibration("+49 mV", kept, conversions);
+    check(pedestal == 7'd127 && zero == 10'(ZERO_TARGET + 1) && !cal_fail,
+          $sformatf("kept zero count 136: pedestal clamped at 127, ZERO 9 (got %0d, %0d)",
+                    pedestal, zero));
+
+    note("calibration that fails on a final ZERO of 0");
+    channel_setup(61.7, -25.0, 1.3);
+    calibrate();
+    check_calibration("-25 mV", kept, conversions);
+    check(conv_raw[0] == 10'd0 && !conv_ovf[0] && conv_crossing[0] < 0.0,
+          "comparator already high at the count's start: raw 0 without ovf");
+    check(kept > 0 && kept < 127 && pedestal == 7'd0 && zero == 10'd0 && cal_fail && cal_done,
+          "ZERO reads 0: cal_fail set, code, pedestal and ZERO kept");
+
+    note("a tie between code and code + 1 keeps the lower code");
+    channel_setup(5.5, 0.0, 1.3);
+    calibrate();
+    check_calibration("tie at an odd code", kept, conversions);
+    check(search_code % 2 == 1 && search_miss == search_next_miss && kept == search_code,
+          $sformatf("code %0d and %0d both %0d from 900, %0d kept", search_code, search_code + 1,
+                    search_miss, kept));
+    channel_setup(6.5, 0.0, 1.3);
+    calibrate();
+    check_calibration("tie at an even code", kept, conversions);
+    check(search_code % 2 == 0 && search_miss == search_next_miss && kept == search_code,
+          $sformatf("code %0d and %0d both %0d from 900, %0d kept", search_code, search_code + 1,
+                    search_miss, kept));
+
+    note("one more pair at code 0 that reads too slow");
+    channel_setup(0.8, 0.0, 1.3);
+    calibrate();
+    check_calibration("ideal 0.8", kept, conversions);
+    check(search_code == 0 && conversions == 17 && kept == 1 && !cal_fail,
+          $sformatf("code 1 nearer than code 0 (%0d against %0d): 1 kept, cal_fail low",
+                    search_next_miss, search_miss));
+    channel_setup(0.4, 0.0, 1.3);
+    calibrate();
+    check_calibration("ideal 0.4", kept, conversions);
+    check(search_code == 0 && conversions == 17 && kept == 0 && cal_fail,
+          $sformatf("code 0 nearer than code 1 (%0d against %0d): 0 kept, cal_fail set",
+                    search_miss, search_next_miss));
+
+    note("sweep across the trim range");
+    for (int k = 0; k < 14; k++) begin
+      sweep_ideal  = 2.6 + 9.37 * k;
+      sweep_offset = 3.0 * ((k % 5) - 2);
+      channel_setup(sweep_ideal, sweep_offset, 0.4 + 0.25 * (k % 4));
+      calibrate();
+      check_calibration($sformatf("ideal %0.2f offset %0.0f mV", sweep_ideal, sweep_offset), kept,
+                        conversions);
+      check(!cal_fail && zero >= 10'(ZERO_TARGET - 1) && zero <= 10'(ZERO_TARGET + 1),
+            $sformatf("ideal %0.2f: ZERO at 8 +- 1 (got %0d)", sweep_ideal, zero));
+    end
+
+    // Reset during a calibration
+    note("reset during a calibration");
+    channel_setup(61.7, 0.0, 1.3);
+    write_pedestal(7'd50);
+    @(negedge clk);
+    cal_req = 1'b1;
+    @(negedge clk);
+    cal_req = 1'b0;
+    #(3000 * PERIOD + 1.3);
+    check(busy && !cal_done, "calibration running");
+    rst_n = 1'b0;
+    #0.1;
+    check(all_known(outputs()), "every output known right after reset");
+    check(pd && ramp_rst && !busy && !done && !missed && !cal_done && !cal_fail &&
+          trim == 7'd64 && zero == 10'd0 && pedestal == 7'd23,
+          "reset returns to sleep at once with the reset values");
+    reset_release();
+    check(pd && !busy && !cal_done, "asleep after release with cal_req low");
+
     // Reset during a conversion
     note("reset during a conversion");
+    use_channel = 1'b0;
     start(SOURCE_SIG);
     #(300 * PERIOD + 1.3);
     rst_n = 1'b0;
     #0.1;
-    check(all_known({pd, s_sig, s_zero, s_ref, ramp_rst, trim, result, raw, zero, done, busy,
-                     ovf, cal_done, cal_fail, missed}),
-          "every output known right after reset");
+    check(all_known(outputs()), "every output known right after reset");
     check(pd && ramp_rst && !busy && !done && !missed && trim == 7'd64 && zero == 10'd0,
           "reset returns to sleep at once");
     reset_release();
@@ -487,6 +1312,108 @@ module lw_ctrl_tb;
       $fatal(1, "%0d checks failed", failed);
     end
     $finish;
+  end
+
+endmodule
+
+// =================================================================================================
+// Behavioural channel stand-in
+// =================================================================================================
+// The ports are the analog channel's controls and its comparator, so that a real-number model of
+// the channel can take its place. The comparator rises when the ramp, released from VRST, crosses
+// the held level plus the signal path's offset:
+//
+//   edge = release + delay + (V + offset - VRST) / slope(code)
+//   slope(code) = base * (0.7 + 0.6 * code / 127)  V/us
+//
+// A held level at or below VRST (with the offset) leaves the comparator high from the sample on,
+// before the release. Asleep (pd high) the comparator reads low. trim carries T6..T0.
+// The testbench sets base, offset and delay per case. To check its words it reads crossing, the
+// time from the last release to the edge (negative when the comparator was already high), and
+// calls crossing_after with v_zero and v_ref for the counts at every code; a model that takes
+// this block's place has to give the same two, or those checks have to change with it.
+
+module lw_channel_standin (
+  input  logic       pd,
+  input  logic       s_sig,
+  input  logic       s_zero,
+  input  logic       s_ref,
+  input  logic       ramp_rst,
+  input  logic [6:0] trim,
+  output logic       cmp
+);
+
+  // Levels in V
+  real v_sig  = 0.50;
+  real v_zero = 0.25;
+  real v_ref  = 0.70;
+  real v_rst  = 0.23;
+
+  // Case settings: slope scale in V/us, offset in V, comparator delay in ns
+  real base   = 0.125 / (0.7 + 0.6 * 64.0 / 127.0);
+  real offset = 0.0;
+  real delay  = 0.0;
+
+  real held     = 0.0;
+  real crossing = 0.0;
+  int  generation;
+
+  initial begin
+    cmp        = 1'b0;
+    generation = 0;
+  end
+
+  function automatic real slope(input logic [6:0] code);
+    return base * (0.7 + 0.6 * real'(code) / 127.0);
+  endfunction
+
+  // ns from the release to the edge for a held level at a code; negative when already high
+  function automatic real crossing_after(input real level, input logic [6:0] code);
+    if (level + offset <= v_rst) begin
+      return -1.0;
+    end
+    return delay + (level + offset - v_rst) / slope(code) * 1000.0;
+  endfunction
+
+  task automatic fire(input real after, input int mine);
+    #(after);
+    if (mine == generation) begin
+      cmp = 1'b1;
+    end
+  endtask
+
+  // Track the selected level while its switch is closed
+  always @(s_sig or s_zero or s_ref) begin
+    if (s_zero) begin
+      held = v_zero;
+    end else if (s_ref) begin
+      held = v_ref;
+    end else if (s_sig) begin
+      held = v_sig;
+    end
+  end
+
+  // Ramp held at VRST, or the channel asleep
+  always @(pd or ramp_rst or held) begin
+    if (pd || ramp_rst) begin
+      generation++;
+      cmp = !pd && (held + offset <= v_rst);
+    end
+  end
+
+  // Ramp released: the edge follows at the crossing
+  always @(negedge ramp_rst) begin
+    if (!pd) begin
+      generation++;
+      crossing = crossing_after(held, trim);
+      if (crossing < 0.0) begin
+        cmp = 1'b1;
+      end else begin
+        fork
+          fire(crossing, generation);
+        join_none
+      end
+    end
   end
 
 endmodule
