@@ -155,19 +155,23 @@ signoff/pending.
      - The zero subtraction misses setup at ss_100C_1v60 with the 5 % derate, and the flow's
        default reader stops on the controller's functions.
      - serious
-     - A fourth result cycle, a two-cycle raw-to-result path and the slang front end.
-     - Waiting: lulwilk:spec:flow_setup and lulwilk:spec:flow_violations.
+     - A fourth result cycle and one 11-bit subtraction whose borrow selects 0, with raw
+       and ZERO held to two cycles into result, and the slang front end. The calibration's
+       search arithmetic is bit-serial, so that no carry chain spans more than one bit.
+     - Rows flow_setup, flow_hold and flow_violations (bench flow, stock flow on sky130hd
+       at ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate).
    * - 14
      - The prediction takes each comparator delay from a ramp at a different code, so a delay
        that scales with 1/slope does not cancel in ref − zero.
      - serious
-     - The characterisation takes every comparator delay point from conversions of the same
-       channel deck at code 127, so the offset part of the delay is the same for the zero
-       and the reference. An ss_hot sample whose kept code read 0.78 % of gain error with the
-       old delays reads 0.33 %, and the worst of 8 samples there fell to 0.33 %.
-     - tests/channel.test (delay-point*); rows gain_error_mismatch and
-       gain_error_mismatch_ends. The model's own test with a synthetic comparator offset
-       waits on model_channel.
+     - The characterisation takes the comparator delay curve from conversions of the same
+       channel deck at code 127, and the part that scales with 1/slope (the offset) from the
+       code-0 ramp against code 127 at the zero level. The model adds offset/slope at the
+       slope in use, so the zero and the reference take the same share. An ss_hot sample
+       whose kept code read 0.78 % of gain error with the old delays reads 0.33 %.
+     - tests/model.test (model-offset-*: a synthetic comparator of ±3 mV at codes 0, 64 and
+       127, each count and the difference within 1), tests/channel.test (delay-point*);
+       rows gain_error_mismatch and gain_error_mismatch_ends.
    * - 15
      - The channel runs' measurement code had no tests. Reversing the edge comparison,
        dropping the zero-overflow term of a search pair or disabling the done check each
@@ -183,18 +187,24 @@ signoff/pending.
        phase.
      - serious
      - The ramp is released and the latch cleared on the last hold cycle.
-     - Waiting: lulwilk:spec:logic_bench.
+     - Bench logic (row logic_bench): pedestals of 0, 1 and 127 with no edge on the
+       reference, in Icarus and Verilator.
    * - 17
      - ZERO was defined twice, and taking the kept code's zero leaves every result 34 counts
        low.
      - serious
      - ZERO is the final zero conversion at the set pedestal.
-     - Waiting: lulwilk:spec:logic_bench.
+     - Bench logic: ZERO after every calibration at 8 ± 1 where the pedestal is not
+       clamped.
    * - 18
      - An offset below −16 mV asks for a negative pedestal.
      - minor
-     - The pedestal clamps at 0 and ZERO is still converted.
-     - Waiting: lulwilk:spec:logic_bench.
+     - The pedestal clamps at 0 and ZERO is still converted. CAL_FAIL is set only at code 0
+       or 127 or when the final ZERO reads 0, and the registers keep what the calibration
+       found.
+     - Bench logic: offsets of ±5σ (pedestals 59 and 9), −18 mV (pedestal 0, ZERO 6) and
+       +60 mV (pedestal 127), and a comparator already high at the zero level (ZERO 0,
+       cal_fail).
    * - 19
      - A 1 × 4 µm trim unit at 47 nA is in weak inversion, with a current σ near 7 %.
      - minor
@@ -219,9 +229,9 @@ signoff/pending.
    * - 22
      - model_agreement was reported as met from the Tcl prediction.
      - minor
-     - The convert bench prints the prediction's figure as prediction_agree_lsb, and the row
-       stays open until the model gives it.
-     - lulwilk:spec:model_agreement in signoff/pending.
+     - The Tcl prediction is retired. The convert bench compares the model's code for 0.25 V
+       above zero with the transistors', both with the registers of the model's calibration.
+     - Row model_agreement at every corner.
    * - 23
      - The noise bench started at 1 kHz, but ZERO is held from the calibration, so flicker
        below 1 kHz lands in every result.
@@ -235,18 +245,22 @@ signoff/pending.
        OVF where the controller reads 0.
      - minor
      - The power bench averages from the trigger to done. The function bench starts asleep
-       from its operating point and fails above 2 µA before the trigger. The prediction
-       follows the controller's rule. The data bits of the co-simulation are not checked for
-       unknowns yet.
-     - Rows active_power and function at tt; tests/channel.test (outcome-*) and
-       tests/predict.test (edge-started-high); the data-bit check waits on
-       lulwilk:spec:logic_bench.
+       from its operating point and fails above 2 µA before the trigger. The counts come from
+       the RTL controller on the model, which reads 0 without OVF when the comparator is
+       already high. Each data bit, done and ovf of the co-simulation is measured alone and
+       must read 0 or 1 (done above 0.9), or the run fails.
+     - Rows active_power and function at tt; tests/model.test (model-past),
+       tests/channel.test (outcome-*), tests/cosim.test (cosim-unknown: a test build that
+       forces data bit 3 unknown fails the read).
    * - 25
      - A blanket asynchronous clock group leaves the Gray bus into the latch and the latched
        word into raw unconstrained.
      - minor
-     - False paths only on the synchroniser inputs.
-     - Waiting: lulwilk:spec:flow_setup.
+     - False paths only on the two synchroniser inputs. The Gray bus into the latch is held
+       to one period and the latched word into raw to two (bounded at 0 on the hold side),
+       and the bench prints the Gray bus's skew.
+     - Bench flow (flow/constraint.sdc): rows flow_setup and flow_hold, figure
+       gray_skew_ns.
    * - 26
      - function_mismatch adds about 32 CPU-minutes to CI.
      - minor

@@ -33,6 +33,9 @@ module lw_channel_model #(
   localparam int BITS  = 7;
   localparam int TERMS = BITS + 1;
 
+  // Delays round to the 1 ps precision, so a planned time is met within it
+  localparam real TIME_STEP = 0.001;
+
   // Characterised channel
   // Times in the file are seconds; the model keeps nanoseconds.
   real reset_level;
@@ -58,8 +61,8 @@ module lw_channel_model #(
   logic        awake;
   logic        last_ramp_rst;
   bit          ready;
-  int unsigned generation;
-  int unsigned wake_count;
+  real         edge_due;
+  real         wake_due;
 
   // Read the parameter file
   // An instance without the PARAMETERS parameter takes the file from +lw_parameters.
@@ -250,15 +253,18 @@ module lw_channel_model #(
     return int'({t6, t5, t4, t3, t2, t1, t0});
   endfunction
 
-  // Raise CMP at a time, unless the plan changes first
-  task automatic raise_at(input real at, input int unsigned ticket);
+  // Raise CMP at a time, unless a later plan moves or cancels it
+  // A waiting process checks the plan in edge_due when it wakes, because Icarus gives
+  // every pending process of a task the arguments of its latest call.
+  task automatic raise_at(input real at);
+    edge_due = at;
     if (at <= $realtime) begin
       cmp = 1'b1;
     end else begin
       fork
         begin
-          #(at - $realtime);
-          if (generation == ticket) cmp = 1'b1;
+          #(edge_due > $realtime ? edge_due - $realtime : 0.0);
+          if (edge_due >= 0.0 && $realtime >= edge_due - TIME_STEP) cmp = 1'b1;
         end
       join_none
     end
@@ -272,7 +278,7 @@ module lw_channel_model #(
     real delay;
     real start;
     real reach;
-    generation++;
+    edge_due = -1.0;
     if (!ready) return;
 
     if (last_ramp_rst === 1'b1 && ramp_rst === 1'b0) begin
@@ -298,7 +304,7 @@ module lw_channel_model #(
     delay = clamped(delay_common, delay_time, follower);
 
     if (ramp_rst !== 1'b0) begin
-      if (ramp_now[0] >= trip) raise_at($realtime + delay + offset / followed_slope(0.0, trip), generation);
+      if (ramp_now[0] >= trip) raise_at($realtime + delay + offset / followed_slope(0.0, trip));
       else cmp = 1'b0;
       return;
     end
@@ -310,28 +316,28 @@ module lw_channel_model #(
     end
 
     // The offset part of the delay scales with 1/slope at the code in use
-    raise_at(start + reach + delay + offset / followed_slope(reach, trip), generation);
+    raise_at(start + reach + delay + offset / followed_slope(reach, trip));
   endtask
 
   // Wake a set time after PD falls
-  task automatic wake_after(input int unsigned count);
-    fork
-      begin
-        wait (ready);
-        #(wake);
-        if (wake_count == count) begin
-          awake_at = $realtime;
-          awake = 1'b1;
+  task automatic schedule_wake();
+    awake = 1'b0;
+    wake_due = -1.0;
+    if (pd === 1'b0 && ready) begin
+      wake_due = $realtime + wake;
+      fork
+        begin
+          #(wake);
+          if (pd === 1'b0 && wake_due >= 0.0 && $realtime >= wake_due - TIME_STEP) begin
+            awake_at = $realtime;
+            awake = 1'b1;
+          end
         end
-      end
-    join_none
+      join_none
+    end
   endtask
 
-  always @(pd) begin
-    wake_count++;
-    awake = 1'b0;
-    if (pd === 1'b0) wake_after(wake_count);
-  end
+  always @(pd) schedule_wake();
 
   initial begin
     ramp_code = -1;
@@ -339,11 +345,12 @@ module lw_channel_model #(
     released_at = 0.0;
     awake_at = 0.0;
     awake = 1'b0;
-    generation = 0;
-    wake_count = 0;
+    edge_due = -1.0;
+    wake_due = -1.0;
     cmp = 1'b0;
     read_parameters();
     ready = 1'b1;
+    schedule_wake();
     plan();
   end
 

@@ -18,8 +18,13 @@ $(LW_RTL_BUILD)/lw_cosim.vvp: $(LW_RTL_SOURCES) rtl/Makefile.inc
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s lw_cosim -o $@ $(LW_RTL_SOURCES)
 
+# Run the logic bench, which must report no failure and no unknown output
 logic-test:
-	tclsh tests/logic/run.tcl icarus verilator
+	@mkdir -p build/logic
+	set -o pipefail; SIGNOFF_DIR= tclsh benches/logic.tcl | tee build/logic/bench.log
+	@grep -qx 'failures = 0' build/logic/bench.log && \
+		grep -qx 'unknowns = 0' build/logic/bench.log || \
+		{ echo "logic-test: the bench reported failures or unknown outputs"; exit 1; }
 
 cosim-smoke: $(LW_RTL_BUILD)/lw_cosim.vvp
 	$(NGSPICE) -b benches/dev/cosim_smoke.sp

@@ -18,9 +18,21 @@ module lw_ctrl_tb;
   // Trigger edge to done at the reset pedestal: wake, hold, pedestal, count and result
   localparam int  CONVERSION_CYCLES = WAKE_CYCLES + 2 + PEDESTAL_RESET + 1024 + RESULT_CYCLES;
 
-  // Stand-in channel settings: nominal slope in V/us, offset sigma and the nominal count in mV
-  localparam real NOMINAL_SLOPE = 0.125;
-  localparam real SIGMA_MV      = 2.5;
+  // Synthetic channels: levels in V, the slope at the ideal code in V/us
+  localparam string CASES         = "tests/cases/model";
+  localparam real   SIG_LEVEL     = 0.50;
+  localparam real   ZERO_LEVEL    = 0.25;
+  localparam real   REF_LEVEL     = 0.70;
+  localparam real   RESET_LEVEL   = 0.23;
+  localparam real   NOMINAL_SLOPE = 0.125;
+
+  // The parameter files give ramp levels to 1 uV, which moves an edge late in the window by up to
+  // 0.03 ns against the equations, so a word may take either count within 0.1 ns of a clock edge.
+  localparam real EDGE_SPREAD = 0.1;
+  localparam real NO_EDGE     = 1.0e9;
+
+  // Stop a hung run by cycle count, about twice the nominal channel's run of 114,000 cycles
+  localparam int RUN_CYCLES = 250000;
 
   localparam logic [1:0] SOURCE_SIG  = 2'd0;
   localparam logic [1:0] SOURCE_ZERO = 2'd1;
@@ -56,16 +68,28 @@ module lw_ctrl_tb;
   logic       cal_fail;
   logic       missed;
 
-  // The controller's comparator input: the hand-driven cmp, or the stand-in channel's
+  // The controller's comparator input: the hand-driven cmp, or the channel model's
   bit   use_channel;
   logic channel_cmp;
   logic dut_cmp;
 
   assign dut_cmp = use_channel ? channel_cmp : cmp;
 
+  // The channel's name, ideal code, signal-path offset (V), comparator delay and ramp end (ns)
+  string channel_name;
+  real   ideal;
+  real   offset;
+  real   delay;
+  real   ramp_end;
+
+  real supply = 1.8;
+  real vsig   = SIG_LEVEL;
+
   int  passed;
   int  failed;
   int  unknowns;
+  int  looks;
+  int  watched_cycles;
   int  overlaps;
   bit  watching;
   real trigger_edge;
@@ -75,6 +99,16 @@ module lw_ctrl_tb;
   real done_rise;
 
   always #(PERIOD / 2) clk = ~clk;
+
+  // Stop a hung run with its summary, so that it fails
+  initial begin
+    repeat (RUN_CYCLES) @(posedge clk);
+    failed++;
+    $display("  FAIL  the run did not end within %0d cycles", RUN_CYCLES);
+    $display("unknowns = %0d", unknowns);
+    $display("%0d passed, %0d failed", passed, failed);
+    $fatal(1, "the run did not end within %0d cycles", RUN_CYCLES);
+  end
 
   lw_ctrl dut (
     .clk        (clk),
@@ -107,14 +141,27 @@ module lw_ctrl_tb;
     .missed     (missed)
   );
 
-  // The channel stand-in, on the analog channel's control pins
-  lw_channel_standin channel (
+  // Synthetic channel, from the parameter file that +lw_parameters names
+  lw_channel_model channel (
+    .vdda    (supply),
+    .vddd    (supply),
+    .vss     (0.0),
+    .vsig    (vsig),
+    .vzero   (ZERO_LEVEL),
+    .vref    (REF_LEVEL),
+    .vrst    (RESET_LEVEL),
     .pd      (pd),
     .s_sig   (s_sig),
     .s_zero  (s_zero),
     .s_ref   (s_ref),
     .ramp_rst(ramp_rst),
-    .trim    (trim),
+    .t0      (trim[0]),
+    .t1      (trim[1]),
+    .t2      (trim[2]),
+    .t3      (trim[3]),
+    .t4      (trim[4]),
+    .t5      (trim[5]),
+    .t6      (trim[6]),
     .cmp     (channel_cmp)
   );
 
@@ -127,8 +174,17 @@ module lw_ctrl_tb;
   // every clock edge than the bit-by-bit test.
   always @(clk or pd or s_sig or s_zero or s_ref or ramp_rst or trim or pedestal or result or
            raw or zero or done or busy or ovf or cal_done or cal_fail or missed) begin
-    if (watching && (^outputs()) === 1'bx) begin
-      unknowns++;
+    if (watching) begin
+      looks++;
+      if ((^outputs()) === 1'bx) begin
+        unknowns++;
+      end
+    end
+  end
+
+  always @(posedge clk) begin
+    if (watching) begin
+      watched_cycles++;
     end
   end
 
@@ -173,6 +229,7 @@ module lw_ctrl_tb;
   int         search_code;
   int         search_miss;
   int         search_next_miss;
+  int         kept_zero;
   logic [9:0] conv_raw      [MAX_CONVERSIONS];
   logic       conv_ovf      [MAX_CONVERSIONS];
 
@@ -245,7 +302,7 @@ module lw_ctrl_tb;
       conv_reset[resets]    = $realtime;
       conv_raw[resets]      = raw;
       conv_ovf[resets]      = ovf;
-      conv_crossing[resets] = channel.crossing;
+      conv_crossing[resets] = crossing_after(level_of(conv_source[resets]), conv_trim[resets]);
       resets++;
     end
   end
@@ -325,8 +382,8 @@ module lw_ctrl_tb;
     int early;
     int late;
     bit matched;
-    early = count_of(crossing - 0.01, pedestal_cycles);
-    late  = count_of(crossing + 0.01, pedestal_cycles);
+    early = count_of(crossing - EDGE_SPREAD, pedestal_cycles);
+    late  = count_of(crossing + EDGE_SPREAD, pedestal_cycles);
     matched = 1'b0;
     if (early < 0) begin
       matched = value_ovf && value == 10'd1023;
@@ -439,22 +496,84 @@ module lw_ctrl_tb;
   endtask
 
   // ---------------------------------------------------------------------------------------------
-  // Calibration cases
+  // Channel and calibration checks
 
-  // Set the stand-in channel: the code whose slope is the nominal 0.125 V/us (900 counts between
-  // zero and reference), the signal-path offset in mV and the comparator's delay in ns
-  task automatic channel_setup(input real ideal, input real offset_mv, input real delay_ns);
-    channel.base   = NOMINAL_SLOPE / (0.7 + 0.6 * ideal / 127.0);
-    channel.offset = offset_mv / 1000.0;
-    channel.delay  = delay_ns;
+  // Take the channel named by +channel, and its figures from the index beside its parameter file
+  task automatic read_channel();
+    string path;
+    string index;
+    string line;
+    string name;
+    int    file;
+    int    lines;
+    bit    found;
+    real   values[4];
+    if (!$value$plusargs("channel=%s", channel_name)) begin
+      $fatal(1, "no channel: run with +channel=NAME +lw_parameters=%s/NAME.params", CASES);
+    end
+    if (!$value$plusargs("lw_parameters=%s", path) ||
+        path != {CASES, "/", channel_name, ".params"}) begin
+      $fatal(1, "+lw_parameters must name %s/%s.params", CASES, channel_name);
+    end
+
+    index = {CASES, "/channels.txt"};
+    file = $fopen(index, "r");
+    if (file == 0) begin
+      $fatal(1, "cannot open the channel index %s", index);
+    end
+    lines = 0;
+    found = 1'b0;
+    while ($fgets(line, file) > 0) begin
+      lines++;
+      if (line.len() > 1 && line[0] != "#") begin
+        if ($sscanf(line, "%s %f %f %f %f", name, values[0], values[1], values[2], values[3]) != 5)
+        begin
+          $fatal(1, "%s: line %0d is not a channel: %s", index, lines, line);
+        end
+        if (name == channel_name) begin
+          ideal    = values[0];
+          offset   = values[1];
+          delay    = values[2] * 1e9;
+          ramp_end = values[3] * 1e9;
+          found    = 1'b1;
+        end
+      end
+    end
+    $fclose(file);
+    if (!found) begin
+      $fatal(1, "%s lacks the channel %s", index, channel_name);
+    end
+    info($sformatf("channel %s: ideal code %0.3f, offset %0.2f mV, delay %0.2f ns, ramp %0.0f ns",
+                   channel_name, ideal, offset * 1000.0, delay, ramp_end));
   endtask
 
-  // The count the stand-in gives a level at a code without pedestal, -1 for an overflow
-  function automatic int standin_count(input real level, input logic [6:0] code);
-    return count_of(channel.crossing_after(level, code), 0);
+  function automatic real level_of(input logic [1:0] source);
+    return (source == SOURCE_ZERO) ? ZERO_LEVEL : ((source == SOURCE_REF) ? REF_LEVEL : SIG_LEVEL);
   endfunction
 
-  // The smallest distance from 900 over every code, on the stand-in's own counts
+  // Ramp slope in V/us at a code, as the generator writes it
+  function automatic real slope(input logic [6:0] code);
+    return NOMINAL_SLOPE * (0.7 + 0.6 * real'(code) / 127.0) / (0.7 + 0.6 * ideal / 127.0);
+  endfunction
+
+  // ns from the release to the edge for a held level at a code, -1 when already high
+  // The followers cancel, so the comparator trips where the ramp passes the level plus the offset.
+  // A level that the ramp reaches only past its end gives no edge.
+  function automatic real crossing_after(input real level, input logic [6:0] code);
+    real reach;
+    if (level + offset <= RESET_LEVEL) begin
+      return -1.0;
+    end
+    reach = (level + offset - RESET_LEVEL) / slope(code) * 1000.0;
+    return (reach > ramp_end) ? NO_EDGE : delay + reach;
+  endfunction
+
+  // The count a level reads at a code without pedestal, -1 for an overflow
+  function automatic int channel_count(input real level, input logic [6:0] code);
+    return count_of(crossing_after(level, code), 0);
+  endfunction
+
+  // The smallest distance from 900 over every code, on the channel's own counts
   function automatic int best_miss();
     int best;
     int zero_count;
@@ -462,8 +581,8 @@ module lw_ctrl_tb;
     int distance;
     best = 4096;
     for (int code = 0; code < 128; code++) begin
-      zero_count = standin_count(channel.v_zero, 7'(code));
-      ref_count  = standin_count(channel.v_ref, 7'(code));
+      zero_count = channel_count(ZERO_LEVEL, 7'(code));
+      ref_count  = channel_count(REF_LEVEL, 7'(code));
       distance   = pair_miss(zero_count, zero_count < 0, ref_count, ref_count < 0);
       if (distance < best) begin
         best = distance;
@@ -568,7 +687,7 @@ module lw_ctrl_tb;
           $sformatf("%s: wake %0d cycles, then 64 sample, 2 hold, pedestal, 1024 count, 4 result",
                     label, WAKE_CYCLES));
 
-    // Every word against the stand-in's crossing
+    // Every word against the channel's crossing
     counts_ok = 1'b1;
     for (int k = 0; k < conversions; k++) begin
       pedestal_cycles = (k == last) ? int'(pedestal) : 0;
@@ -634,6 +753,7 @@ module lw_ctrl_tb;
     search_code = code;
     search_miss = miss[code];
     search_next_miss = (code < 127) ? miss[code + 1] : 4096;
+    kept_zero        = zero_count[kept];
     info($sformatf("%s: search code %0d, kept %0d (miss %0d against %0d), pedestal %0d, ZERO %0d",
                    label, code, kept, miss[kept],
                    miss[(kept == code && code < 127) ? code + 1 : code], pedestal, zero));
@@ -659,8 +779,6 @@ module lw_ctrl_tb;
 
   int  kept;
   int  conversions;
-  real sweep_ideal;
-  real sweep_offset;
   logic [6:0] held_trim;
   logic [6:0] held_pedestal;
   logic [9:0] held_zero;
@@ -669,64 +787,23 @@ module lw_ctrl_tb;
   int  nominal_zero;
   int  nominal_conversions;
 
-  initial begin
-    passed      = 0;
-    failed      = 0;
-    unknowns    = 0;
-    overlaps    = 0;
-    watching    = 1'b0;
-    recording   = 1'b0;
-    use_channel = 1'b1;
-    recording_clear();
-    channel_setup(61.7, 0.0, 1.3);
+  // ---------------------------------------------------------------------------------------------
+  // The nominal channel, and the controller on a hand-driven comparator
 
-    // Reset
-    note("reset");
-    idle_inputs();
-    trig    = 1'b1;
-    cal_req = 1'b1;
-    rst_n   = 1'b0;
-    #1;
-    watching = 1'b1;
-    check(all_known(outputs()), "every output known in reset before the first clock edge");
-
-    // Check the reset values after two edges in reset
-    // A two-state simulator (Verilator) starts the reset flops low, so it sees no reset edge and
-    // applies the reset at the first clock edge.
-    repeat (2) @(negedge clk);
-    check(pd && ramp_rst && !s_sig && !s_zero && !s_ref && !busy && !done && !ovf && !missed,
-          "reset asleep with switches open and ramp held");
-    check(trim == 7'd64 && zero == 10'd0 && raw == 10'd0 && result == 10'd0 && pedestal == 7'd23,
-          "reset register values");
-    check(!cal_done && !cal_fail, "calibration flags low in reset");
-
-    // A calibration request held high through reset starts the calibration at release
-    note("calibration request held through reset");
-    recording_clear();
-    recording = 1'b1;
-    reset_release();
-    check(all_known(outputs()), "every output known after reset release");
-    check(busy && !pd && !missed && !cal_done && !cal_fail,
-          "calibration running after release, the held trigger not missed");
-    repeat (20) @(negedge clk);
-    check(!s_sig && !s_zero && !s_ref && ramp_rst && trim == 7'd64,
-          "calibration wakes with every switch open, the ramp held and trim at the first trial 64");
-    trig = 1'b0;
-    @(negedge busy);
-    @(negedge clk);
-    recording = 1'b0;
-    check_calibration("at release", nominal_kept, nominal_conversions);
-    check(!missed, "trigger held through reset and released during the calibration is not missed");
+  task automatic nominal_cases();
+    nominal_kept        = kept;
+    nominal_conversions = conversions;
+    nominal_pedestal    = int'(pedestal);
+    nominal_zero        = int'(zero);
     check(zero >= 10'(ZERO_TARGET - 1) && zero <= 10'(ZERO_TARGET + 1),
           $sformatf("ZERO after calibration at 8 +- 1 (got %0d)", zero));
-    nominal_pedestal = int'(pedestal);
-    nominal_zero     = int'(zero);
-    repeat (20) @(negedge clk);
-    check(pd && !busy && cal_done, "cal_req still high after the calibration starts nothing more");
-    cal_req = 1'b0;
-    repeat (2) @(negedge clk);
 
-    // Later cases drive the comparator by hand unless they say otherwise
+    // The zero edge at code 64 comes 10 + 20 mV / (0.125 V/us) = 170 ns after the release.
+    check(kept == 64 && pedestal == 7'd34 && zero == 10'd8,
+          $sformatf("nominal channel: code 64, pedestal 42 - 8 = 34, ZERO 8 (got %0d, %0d, %0d)",
+                    kept, pedestal, zero));
+
+    // Drive the comparator by hand unless a case says otherwise
     use_channel = 1'b0;
 
     // Register writes
@@ -1047,16 +1124,15 @@ module lw_ctrl_tb;
     check(missed && pedestal == 7'd23 && raw == 10'd40,
           "pedestal write in the pedestal ignored, missed set, count unchanged");
 
-    // Calibrations on the stand-in channel
+    // Calibrations on the synthetic channels
     use_channel = 1'b1;
 
     note("calibration on a cal_req edge while asleep, the pedestal register at 77");
     write_pedestal(7'd77);
     write_zero(10'd500);
     check(pedestal == 7'd77, "pedestal written before the calibration");
-    channel_setup(61.7, 0.0, 1.3);
     calibrate();
-    check_calibration("nominal", kept, conversions);
+    check_calibration("nominal again", kept, conversions);
     check(kept == nominal_kept && int'(pedestal) == nominal_pedestal && int'(zero) == nominal_zero,
           "the search runs without pedestal whatever the register holds");
     check(!missed, "missed clear after an undisturbed calibration");
@@ -1132,146 +1208,8 @@ module lw_ctrl_tb;
     check(!missed, "missed cleared by the next accepted trigger");
     finish_conversion();
 
-    note("slow channel: the reference at code 64 overflows");
-    channel_setup(100.3, 0.0, 1.3);
-    calibrate();
-    check_calibration("slow", kept, conversions);
-    check(conv_trim[1] == 7'd64 && conv_ovf[1] && !conv_ovf[0],
-          "the first trial's reference overflows");
-    check(conv_trim[2] == 7'd96, "the overflowing pair reads too slow and keeps bit 64");
-    check(!cal_fail && kept > 90 && kept < 110, $sformatf("slow channel kept code %0d", kept));
-    check(zero >= 10'(ZERO_TARGET - 1) && zero <= 10'(ZERO_TARGET + 1),
-          $sformatf("slow channel: ZERO at 8 +- 1 (got %0d)", zero));
-
-    note("a channel that needs more than code 127");
-    channel_setup(140.0, 0.0, 1.3);
-    calibrate();
-    check_calibration("top", kept, conversions);
-    check(kept == 127 && trim == 7'd127 && cal_fail && cal_done,
-          "the top of the trim kept, cal_fail set");
-    check(conversions == 15, "no pair past code 127");
-    check(zero >= 10'(ZERO_TARGET - 1) && zero <= 10'(ZERO_TARGET + 1),
-          $sformatf("top: pedestal and ZERO kept from the calibration (ZERO %0d)", zero));
-
-    note("a new calibration clears cal_fail and cal_done when it starts");
-    channel_setup(-12.0, 0.0, 1.3);
-    calibrate();
-    check_calibration("bottom", kept, conversions);
-    check(kept == 0 && trim == 7'd0 && cal_fail && cal_done,
-          "a channel that needs less than code 0: code 0 kept, cal_fail set");
-    check(conversions == 17, "code 0 converted as one more pair");
-    check(zero >= 10'(ZERO_TARGET - 1) && zero <= 10'(ZERO_TARGET + 1),
-          $sformatf("bottom: pedestal and ZERO kept from the calibration (ZERO %0d)", zero));
-
-    note("longest calibration: 17 conversions and the largest pedestal");
-    channel_setup(-12.0, 60.0, 1.3);
-    calibrate();
-    check_calibration("longest", kept, conversions);
-    check(conversions == 17 && pedestal == 7'd127,
-          $sformatf("17 conversions with the pedestal clamped at 127 (got %0d, %0d)", conversions,
-                    pedestal));
-    info($sformatf("longest calibration: %0d cycles", $rtoi((cal_end - cal_start) / PERIOD + 0.5)));
-
-    note("pedestal centring at +5 sigma of offset");
-    channel_setup(61.7, 5.0 * SIGMA_MV, 1.3);
-    calibrate();
-    check_calibration("+5 sigma", kept, conversions);
-    check(!cal_fail && zero >= 10'(ZERO_TARGET - 1) && zero <= 10'(ZERO_TARGET + 1),
-          $sformatf("+5 sigma: ZERO at 8 +- 1 (got %0d)", zero));
-    check(int'(pedestal) - nominal_pedestal >= 23 && int'(pedestal) - nominal_pedestal <= 27,
-          $sformatf("+5 sigma: pedestal 25 counts above nominal (%0d against %0d)", pedestal,
-                    nominal_pedestal));
-
-    note("pedestal centring at -5 sigma of offset");
-    channel_setup(61.7, -5.0 * SIGMA_MV, 1.3);
-    calibrate();
-    check_calibration("-5 sigma", kept, conversions);
-    check(!cal_fail && zero >= 10'(ZERO_TARGET - 1) && zero <= 10'(ZERO_TARGET + 1),
-          $sformatf("-5 sigma: ZERO at 8 +- 1 (got %0d)", zero));
-    check(nominal_pedestal - int'(pedestal) >= 23 && nominal_pedestal - int'(pedestal) <= 27,
-          $sformatf("-5 sigma: pedestal 25 counts below nominal (%0d against %0d)", pedestal,
-                    nominal_pedestal));
-
-    note("pedestal clamped at 0 below about -16 mV");
-    channel_setup(61.7, -18.0, 1.3);
-    calibrate();
-    check_calibration("-18 mV", kept, conversions);
-    check(pedestal == 7'd0 && zero > 10'd0 && zero < 10'(ZERO_TARGET) && !cal_fail,
-          $sformatf("pedestal 0, ZERO still converted below 8 (got %0d)", zero));
-
-    note("pedestal clamped at 127");
-    channel_setup(64.0, 60.0, 1.3);
-    calibrate();
-    check_calibration("+60 mV", kept, conversions);
-    check(pedestal == 7'd127 && zero > 10'(ZERO_TARGET + 1) && !cal_fail,
-          $sformatf("pedestal 127, ZERO above 8 (got %0d)", zero));
-
-    note("pedestal at the top of its range, either side of the clamp");
-    channel_setup(64.0, 48.5, 1.3);
-    calibrate();
-    check_calibration("+48.5 mV", kept, conversions);
-    check(pedestal == 7'd127 && zero == 10'(ZERO_TARGET) && !cal_fail,
-          $sformatf("kept zero count 135: pedestal 127 unclamped, ZERO 8 (got %0d, %0d)",
-                    pedestal, zero));
-    channel_setup(64.0, 49.0, 1.3);
-    calibrate();
-    check_calibration("+49 mV", kept, conversions);
-    check(pedestal == 7'd127 && zero == 10'(ZERO_TARGET + 1) && !cal_fail,
-          $sformatf("kept zero count 136: pedestal clamped at 127, ZERO 9 (got %0d, %0d)",
-                    pedestal, zero));
-
-    note("calibration that fails on a final ZERO of 0");
-    channel_setup(61.7, -25.0, 1.3);
-    calibrate();
-    check_calibration("-25 mV", kept, conversions);
-    check(conv_raw[0] == 10'd0 && !conv_ovf[0] && conv_crossing[0] < 0.0,
-          "comparator already high at the count's start: raw 0 without ovf");
-    check(kept > 0 && kept < 127 && pedestal == 7'd0 && zero == 10'd0 && cal_fail && cal_done,
-          "ZERO reads 0: cal_fail set, code, pedestal and ZERO kept");
-
-    note("a tie between code and code + 1 keeps the lower code");
-    channel_setup(5.5, 0.0, 1.3);
-    calibrate();
-    check_calibration("tie at an odd code", kept, conversions);
-    check(search_code % 2 == 1 && search_miss == search_next_miss && kept == search_code,
-          $sformatf("code %0d and %0d both %0d from 900, %0d kept", search_code, search_code + 1,
-                    search_miss, kept));
-    channel_setup(6.5, 0.0, 1.3);
-    calibrate();
-    check_calibration("tie at an even code", kept, conversions);
-    check(search_code % 2 == 0 && search_miss == search_next_miss && kept == search_code,
-          $sformatf("code %0d and %0d both %0d from 900, %0d kept", search_code, search_code + 1,
-                    search_miss, kept));
-
-    note("one more pair at code 0 that reads too slow");
-    channel_setup(0.8, 0.0, 1.3);
-    calibrate();
-    check_calibration("ideal 0.8", kept, conversions);
-    check(search_code == 0 && conversions == 17 && kept == 1 && !cal_fail,
-          $sformatf("code 1 nearer than code 0 (%0d against %0d): 1 kept, cal_fail low",
-                    search_next_miss, search_miss));
-    channel_setup(0.4, 0.0, 1.3);
-    calibrate();
-    check_calibration("ideal 0.4", kept, conversions);
-    check(search_code == 0 && conversions == 17 && kept == 0 && cal_fail,
-          $sformatf("code 0 nearer than code 1 (%0d against %0d): 0 kept, cal_fail set",
-                    search_miss, search_next_miss));
-
-    note("sweep across the trim range");
-    for (int k = 0; k < 14; k++) begin
-      sweep_ideal  = 2.6 + 9.37 * k;
-      sweep_offset = 3.0 * ((k % 5) - 2);
-      channel_setup(sweep_ideal, sweep_offset, 0.4 + 0.25 * (k % 4));
-      calibrate();
-      check_calibration($sformatf("ideal %0.2f offset %0.0f mV", sweep_ideal, sweep_offset), kept,
-                        conversions);
-      check(!cal_fail && zero >= 10'(ZERO_TARGET - 1) && zero <= 10'(ZERO_TARGET + 1),
-            $sformatf("ideal %0.2f: ZERO at 8 +- 1 (got %0d)", sweep_ideal, zero));
-    end
-
     // Reset during a calibration
     note("reset during a calibration");
-    channel_setup(61.7, 0.0, 1.3);
     write_pedestal(7'd50);
     @(negedge clk);
     cal_req = 1'b1;
@@ -1302,9 +1240,231 @@ module lw_ctrl_tb;
     check(pd && !busy, "asleep after release");
     write_zero(10'd17);
     convert_edge(517, 1.0, 10'd517, 10'd500, 1'b0);
+  endtask
+
+  // ---------------------------------------------------------------------------------------------
+  // The other channels, after their calibration at release
+
+  task automatic channel_cases();
+    if (channel_name == "slow" || channel_name == "slow_long") begin
+      note("slow channel: the reference at code 64 overflows");
+      check(conv_trim[1] == 7'd64 && conv_ovf[1] && !conv_ovf[0],
+            $sformatf("%s: the first trial's reference overflows", channel_name));
+      check(conv_trim[2] == 7'd96,
+            $sformatf("%s: the overflowing pair reads too slow and keeps bit 64", channel_name));
+      check(!cal_fail && kept == 100,
+            $sformatf("%s: code 100 kept (got %0d)", channel_name, kept));
+      check(zero >= 10'(ZERO_TARGET - 1) && zero <= 10'(ZERO_TARGET + 1),
+            $sformatf("%s: ZERO at 8 +- 1 (got %0d)", channel_name, zero));
+
+    end else if (channel_name == "top") begin
+      note("a channel that needs more than code 127");
+      check(kept == 127 && trim == 7'd127 && cal_fail && cal_done,
+            "the top of the trim kept, cal_fail set");
+      check(conversions == 15, "no pair past code 127");
+      check(zero >= 10'(ZERO_TARGET - 1) && zero <= 10'(ZERO_TARGET + 1),
+            $sformatf("top: pedestal and ZERO kept from the calibration (ZERO %0d)", zero));
+
+      // The zero edge at code 0 comes 10 + 20 mV / (0.0643 V/us) = 321 ns after the release, so
+      // it reads 80 at pedestal 0, 79 at pedestal 1, and 0 at pedestal 127, where the comparator
+      // is already high when counting starts. The reference is never reached.
+      note("pedestals of 0, 1 and 127 at code 0, no edge on the reference");
+      write_trim(7'd0);
+      for (int i = 0; i < 3; i++) begin
+        int value;
+        int expected;
+        value    = (i == 0) ? 0 : ((i == 1) ? 1 : 127);
+        expected = (i == 0) ? 80 : ((i == 1) ? 79 : 0);
+        write_pedestal(7'(value));
+        start(SOURCE_ZERO);
+        finish_conversion();
+        check(count_matches(crossing_after(ZERO_LEVEL, 7'd0), value, raw, ovf) &&
+              raw == 10'(expected) && !ovf,
+              $sformatf("top, pedestal %0d: zero reads %0d (got %0d ovf %0d)", value, expected,
+                        raw, ovf));
+        if (value == 127) begin
+          check(dut.started_high, "top, pedestal 127: comparator high at the count's start");
+        end
+        start(SOURCE_REF);
+        finish_conversion();
+        check(count_of(crossing_after(REF_LEVEL, 7'd0), value) < 0 && ovf && raw == 10'd1023 &&
+              !dut.hit,
+              $sformatf({"top, pedestal %0d: no edge on the reference gives ovf with raw 1023 ",
+                         "(got ovf %0d raw %0d)"}, value, ovf, raw));
+      end
+
+    end else if (channel_name == "bottom") begin
+      note("a channel that needs less than code 0");
+      check(kept == 0 && trim == 7'd0 && cal_fail && cal_done,
+            "a channel that needs less than code 0: code 0 kept, cal_fail set");
+      check(conversions == 17, "code 0 converted as one more pair");
+      check(zero >= 10'(ZERO_TARGET - 1) && zero <= 10'(ZERO_TARGET + 1),
+            $sformatf("bottom: pedestal and ZERO kept from the calibration (ZERO %0d)", zero));
+
+      note("a new calibration clears cal_fail and cal_done when it starts");
+      calibrate();
+      check_calibration("bottom again", kept, conversions);
+      check(kept == 0 && cal_fail && cal_done, "bottom again: code 0 kept, cal_fail set again");
+
+    end else if (channel_name == "longest") begin
+      note("longest calibration: 17 conversions and the largest pedestal");
+      check(conversions == 17 && pedestal == 7'd127,
+            $sformatf("17 conversions with the pedestal clamped at 127 (got %0d, %0d)",
+                      conversions, pedestal));
+      info($sformatf("longest calibration: %0d cycles",
+                     $rtoi((cal_end - cal_start) / PERIOD + 0.5)));
+
+    end else if (channel_name == "plus_5_sigma") begin
+      // An offset of 5 sigma (12.5 mV) moves the zero edge by 100 ns at 0.125 V/us, or 25
+      // counts from the nominal channel's 42.
+      note("pedestal centring at +5 sigma of offset");
+      check(!cal_fail && zero >= 10'(ZERO_TARGET - 1) && zero <= 10'(ZERO_TARGET + 1),
+            $sformatf("+5 sigma: ZERO at 8 +- 1 (got %0d)", zero));
+      check(kept == 64 && pedestal == 7'd59,
+            $sformatf("+5 sigma: code 64, pedestal 25 counts above the nominal 34 (got %0d, %0d)",
+                      kept, pedestal));
+
+    end else if (channel_name == "minus_5_sigma") begin
+      note("pedestal centring at -5 sigma of offset");
+      check(!cal_fail && zero >= 10'(ZERO_TARGET - 1) && zero <= 10'(ZERO_TARGET + 1),
+            $sformatf("-5 sigma: ZERO at 8 +- 1 (got %0d)", zero));
+      check(kept == 64 && pedestal == 7'd9,
+            $sformatf("-5 sigma: code 64, pedestal 25 counts below the nominal 34 (got %0d, %0d)",
+                      kept, pedestal));
+
+    end else if (channel_name == "clamp_low") begin
+      note("pedestal clamped at 0 below about -17 mV");
+      check(pedestal == 7'd0 && zero == 10'd6 && !cal_fail,
+            $sformatf("pedestal 0, ZERO still converted below 8 at 6 (got %0d, %0d)", pedestal,
+                      zero));
+
+    end else if (channel_name == "clamp_high") begin
+      note("pedestal clamped at 127");
+      check(pedestal == 7'd127 && zero == 10'd29 && !cal_fail,
+            $sformatf("pedestal 127, ZERO above 8 at 29 (got %0d, %0d)", pedestal, zero));
+
+    end else if (channel_name == "zero_135") begin
+      note("pedestal at the top of its range, unclamped");
+      check(kept_zero == 135 && pedestal == 7'd127 && zero == 10'(ZERO_TARGET) && !cal_fail,
+            $sformatf("kept zero count 135: pedestal 127 unclamped, ZERO 8 (got %0d, %0d, %0d)",
+                      kept_zero, pedestal, zero));
+
+    end else if (channel_name == "zero_136") begin
+      note("pedestal at the top of its range, clamped");
+      check(kept_zero == 136 && pedestal == 7'd127 && zero == 10'(ZERO_TARGET + 1) && !cal_fail,
+            $sformatf("kept zero count 136: pedestal clamped at 127, ZERO 9 (got %0d, %0d, %0d)",
+                      kept_zero, pedestal, zero));
+
+    end else if (channel_name == "zero_high") begin
+      note("calibration that fails on a final ZERO of 0");
+      check(conv_raw[0] == 10'd0 && !conv_ovf[0] && conv_crossing[0] < 0.0,
+            "comparator already high at the count's start: raw 0 without ovf");
+      check(kept > 0 && kept < 127 && pedestal == 7'd0 && zero == 10'd0 && cal_fail && cal_done,
+            "ZERO reads 0: cal_fail set, code, pedestal and ZERO kept");
+
+    end else if (channel_name == "tie_odd" || channel_name == "tie_even") begin
+      note("a tie between code and code + 1 keeps the lower code");
+      check(search_code == ((channel_name == "tie_odd") ? 3 : 4) &&
+            search_miss == search_next_miss && kept == search_code,
+            $sformatf("code %0d and %0d both %0d from 900, %0d kept", search_code,
+                      search_code + 1, search_miss, kept));
+
+    end else if (channel_name == "extra_up") begin
+      note("one more pair at code 0, code 1 nearer");
+      check(search_code == 0 && conversions == 17 && kept == 1 && !cal_fail,
+            $sformatf("code 1 nearer than code 0 (%0d against %0d): 1 kept, cal_fail low",
+                      search_next_miss, search_miss));
+
+    end else if (channel_name == "extra_down") begin
+      note("one more pair at code 0, code 0 nearer");
+      check(search_code == 0 && conversions == 17 && kept == 0 && cal_fail,
+            $sformatf("code 0 nearer than code 1 (%0d against %0d): 0 kept, cal_fail set",
+                      search_miss, search_next_miss));
+
+    end else if (channel_name == "extra_tie") begin
+      note("one more pair at code 0, a tie");
+      check(search_code == 0 && conversions == 17 && search_miss == search_next_miss &&
+            kept == 0 && cal_fail,
+            $sformatf("codes 0 and 1 both %0d from 900: 0 kept, cal_fail set", search_miss));
+
+    end else if (channel_name.len() == 8 && channel_name.substr(0, 5) == "sweep_") begin
+      note("sweep across the trim range");
+      check(!cal_fail && zero >= 10'(ZERO_TARGET - 1) && zero <= 10'(ZERO_TARGET + 1),
+            $sformatf("%s: ZERO at 8 +- 1 (got %0d)", channel_name, zero));
+
+    end else begin
+      failed++;
+      $display("  FAIL  no case for the channel %s", channel_name);
+    end
+  endtask
+
+  initial begin
+    passed      = 0;
+    failed      = 0;
+    unknowns    = 0;
+    looks       = 0;
+    watched_cycles = 0;
+    overlaps    = 0;
+    watching    = 1'b0;
+    recording   = 1'b0;
+    use_channel = 1'b1;
+    recording_clear();
+    read_channel();
+
+    // Reset
+    note("reset");
+    idle_inputs();
+    trig    = 1'b1;
+    cal_req = 1'b1;
+    rst_n   = 1'b0;
+    #1;
+    watching = 1'b1;
+    check(all_known(outputs()), "every output known in reset before the first clock edge");
+
+    // Check the reset values after two edges in reset
+    // A two-state simulator (Verilator) starts the reset flops low, so it sees no reset edge and
+    // applies the reset at the first clock edge.
+    repeat (2) @(negedge clk);
+    check(pd && ramp_rst && !s_sig && !s_zero && !s_ref && !busy && !done && !ovf && !missed,
+          "reset asleep with switches open and ramp held");
+    check(trim == 7'd64 && zero == 10'd0 && raw == 10'd0 && result == 10'd0 && pedestal == 7'd23,
+          "reset register values");
+    check(!cal_done && !cal_fail, "calibration flags low in reset");
+
+    // A calibration request held high through reset starts the calibration at release
+    note($sformatf("calibration request held through reset, channel %s", channel_name));
+    recording_clear();
+    recording = 1'b1;
+    reset_release();
+    check(all_known(outputs()), "every output known after reset release");
+    check(busy && !pd && !missed && !cal_done && !cal_fail,
+          "calibration running after release, the held trigger not missed");
+    repeat (20) @(negedge clk);
+    check(!s_sig && !s_zero && !s_ref && ramp_rst && trim == 7'd64,
+          "calibration wakes with every switch open, the ramp held and trim at the first trial 64");
+    trig = 1'b0;
+    @(negedge busy);
+    @(negedge clk);
+    recording = 1'b0;
+    check_calibration(channel_name, kept, conversions);
+    check(!missed, "trigger held through reset and released during the calibration is not missed");
+    repeat (20) @(negedge clk);
+    check(pd && !busy && cal_done, "cal_req still high after the calibration starts nothing more");
+    cal_req = 1'b0;
+    repeat (2) @(negedge clk);
+
+    // Cases of the channel
+    if (channel_name == "nominal") begin
+      nominal_cases();
+    end else begin
+      channel_cases();
+    end
 
     // Summary
     check(unknowns == 0, $sformatf("no unknown output after reset (%0d seen)", unknowns));
+    check(watched_cycles > 0 && looks >= 2 * watched_cycles,
+          $sformatf("outputs watched at both edges of all %0d cycles (%0d looks)", watched_cycles,
+                    looks));
     check(overlaps == 0, $sformatf("no switch overlap in the whole run (%0d seen)", overlaps));
     $display("unknowns = %0d", unknowns);
     $display("%0d passed, %0d failed", passed, failed);
@@ -1312,108 +1472,6 @@ module lw_ctrl_tb;
       $fatal(1, "%0d checks failed", failed);
     end
     $finish;
-  end
-
-endmodule
-
-// =================================================================================================
-// Behavioural channel stand-in
-// =================================================================================================
-// The ports are the analog channel's controls and its comparator, so that a real-number model of
-// the channel can take its place. The comparator rises when the ramp, released from VRST, crosses
-// the held level plus the signal path's offset:
-//
-//   edge = release + delay + (V + offset - VRST) / slope(code)
-//   slope(code) = base * (0.7 + 0.6 * code / 127)  V/us
-//
-// A held level at or below VRST (with the offset) leaves the comparator high from the sample on,
-// before the release. Asleep (pd high) the comparator reads low. trim carries T6..T0.
-// The testbench sets base, offset and delay per case. To check its words it reads crossing, the
-// time from the last release to the edge (negative when the comparator was already high), and
-// calls crossing_after with v_zero and v_ref for the counts at every code; a model that takes
-// this block's place has to give the same two, or those checks have to change with it.
-
-module lw_channel_standin (
-  input  logic       pd,
-  input  logic       s_sig,
-  input  logic       s_zero,
-  input  logic       s_ref,
-  input  logic       ramp_rst,
-  input  logic [6:0] trim,
-  output logic       cmp
-);
-
-  // Levels in V
-  real v_sig  = 0.50;
-  real v_zero = 0.25;
-  real v_ref  = 0.70;
-  real v_rst  = 0.23;
-
-  // Case settings: slope scale in V/us, offset in V, comparator delay in ns
-  real base   = 0.125 / (0.7 + 0.6 * 64.0 / 127.0);
-  real offset = 0.0;
-  real delay  = 0.0;
-
-  real held     = 0.0;
-  real crossing = 0.0;
-  int  generation;
-
-  initial begin
-    cmp        = 1'b0;
-    generation = 0;
-  end
-
-  function automatic real slope(input logic [6:0] code);
-    return base * (0.7 + 0.6 * real'(code) / 127.0);
-  endfunction
-
-  // ns from the release to the edge for a held level at a code; negative when already high
-  function automatic real crossing_after(input real level, input logic [6:0] code);
-    if (level + offset <= v_rst) begin
-      return -1.0;
-    end
-    return delay + (level + offset - v_rst) / slope(code) * 1000.0;
-  endfunction
-
-  task automatic fire(input real after, input int mine);
-    #(after);
-    if (mine == generation) begin
-      cmp = 1'b1;
-    end
-  endtask
-
-  // Track the selected level while its switch is closed
-  always @(s_sig or s_zero or s_ref) begin
-    if (s_zero) begin
-      held = v_zero;
-    end else if (s_ref) begin
-      held = v_ref;
-    end else if (s_sig) begin
-      held = v_sig;
-    end
-  end
-
-  // Ramp held at VRST, or the channel asleep
-  always @(pd or ramp_rst or held) begin
-    if (pd || ramp_rst) begin
-      generation++;
-      cmp = !pd && (held + offset <= v_rst);
-    end
-  end
-
-  // Ramp released: the edge follows at the crossing
-  always @(negedge ramp_rst) begin
-    if (!pd) begin
-      generation++;
-      crossing = crossing_after(held, trim);
-      if (crossing < 0.0) begin
-        cmp = 1'b1;
-      end else begin
-        fork
-          fire(crossing, generation);
-        join_none
-      end
-    end
   end
 
 endmodule
