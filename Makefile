@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all test check convert clean
+.PHONY: all test check convert clean record-calibration record-linearity
 
 all: cosim model extraction
 
@@ -32,3 +32,10 @@ convert: all
 clean:
 	rm -rf build spec
 
+# Long records, too long for CI, written to doc/records
+RECORD_CORNER ?= tt
+record-calibration record-linearity: record-%: all
+	@mkdir -p build/records; status=0; \
+	$(SIGNOFF) sim benches/records/records.toml $* --corner $(RECORD_CORNER) --samples 0 \
+		--out build/records/$* || status=$$?; \
+	tclsh benches/records/record.tcl $* $(RECORD_CORNER) build/records/$* $$status; exit $$status

@@ -697,7 +697,11 @@ proc ::lulwilk::channel::cosim_calibration {name {stop 95e-6}} {
     file link -symbolic [file join $folder lw_cosim.vvp] $compiled
     set data [file join $folder $name.dat]
     file delete $data
-    ::lulwilk::spice::run $folder $name [calibration_deck $stop $data]
+    # The Icarus shim cannot step back when ngspice rejects a time step at a ramp
+    # reset, and reports it as a time reversal of about a nanosecond. They are
+    # counted and reported rather than failing the record.
+    ::lulwilk::spice::run $folder $name [calibration_deck $stop $data] {time reversal .* in Icarus Shim VPI}
+    set reversals [llength $::lulwilk::spice::allowed]
     set wave [::lulwilk::wave::read $data]
     set supply [supply]
     set times [::lulwilk::wave::column $wave time]
@@ -732,6 +736,7 @@ proc ::lulwilk::channel::cosim_calibration {name {stop 95e-6}} {
     }
     set done [::lulwilk::wave::crossing $times [::lulwilk::wave::column $wave v(cal_done)] 0.5 rise]
     dict set result length [expr {$done - 20e-9}]
+    dict set result reversals $reversals
     puts "$name: code [dict get $result code], pedestal [dict get $result pedestal], ZERO [dict get $result zero], cal_fail [dict get $result cal_fail], trials [join $trials ,]"
     return $result
 }

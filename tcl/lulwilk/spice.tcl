@@ -1,6 +1,8 @@
 # Running ngspice from command benches
 
-namespace eval ::lulwilk::spice {}
+namespace eval ::lulwilk::spice {
+    variable allowed {}
+}
 
 # The header and cell netlist that signoff hands a command bench
 proc ::lulwilk::spice::inputs {} {
@@ -29,7 +31,9 @@ proc ::lulwilk::spice::faults {text} {
 }
 
 # Write a deck, run it in folder, and return its log; any fault is an error
-proc ::lulwilk::spice::run {folder name deck} {
+# allowed: a pattern of fault lines that the caller counts itself, as
+# ::lulwilk::spice::allowed then gives them
+proc ::lulwilk::spice::run {folder name deck {allowed ""}} {
     set path [file join $folder $name.sp]
 
     # Hold ngspice to one thread, as every run on a shared machine must
@@ -53,6 +57,11 @@ proc ::lulwilk::spice::run {folder name deck} {
     set text [read $channel]
     close $channel
     set faults [faults $text]
+    set ::lulwilk::spice::allowed {}
+    if {$allowed ne ""} {
+        set ::lulwilk::spice::allowed [lsearch -all -inline -regexp $faults $allowed]
+        set faults [lsearch -all -inline -not -regexp $faults $allowed]
+    }
     if {[llength $faults] > 0} {
         error "ngspice run $name failed: [join [lrange $faults 0 2] {; }] (see $log)"
     }
