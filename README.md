@@ -22,75 +22,48 @@ less the zero count, and every analog block sleeps between triggers.
 
 ## Results
 
-The table is `spec/table.md` of `signoff run signoff/lulwilk.toml` in `.ci/run` on a clean clone
-of commit f175dd0 (21 December 2026, verdict SIGNOFF OPEN; signoff/lw_ramp.toml SIGNOFF PASS),
-and the same run on commit 9ea98b7 gave the same table,
-with a column for the source of each figure. lw_ramp is simulated from its extracted layout, with
-its parallel units merged, and every other block from its schematic netlist, all on
-transistors. Worst is the worst value over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot
-(and the mismatch samples, where a row has them). The open rows and their reasons are in
-signoff/pending.
-
-| Row | Limit | Worst | Where | Source | Status |
-|---|---|---|---|---|---|
-| Wake-up to 1 % of final | ≤ 1.5 us | 0.775 us | ss_hot | extracted ramp, schematic bias and slope | met |
-| Wake-up, stretch | ≤ 0.8 us | 0.775 us | ss_hot | extracted ramp, schematic bias and slope | met (stretch) |
-| Ramp gain error after the search | ≤ 0.75 % | 0.444 % | ss_cold | extracted ramp, schematic blocks | met |
-| Ramp gain error, 8 mismatch samples at tt | ≤ 0.75 % | 0.444 % | tt sample 8 | extracted ramp, schematic blocks | met |
-| Ramp gain error, 8 mismatch samples at ss_hot and ff_cold (project's own row) | ≤ 0.75 % | 0.333 % | ss_hot sample 2 | extracted ramp, schematic blocks | met |
-| Conversion of 0.05 V above zero | ≤ 6 LSB | 1 LSB | tt | extracted ramp, schematic blocks | met |
-| Conversion of 0.25 V above zero | ≤ 6 LSB | 2 LSB | ss_cold | extracted ramp, schematic blocks | met |
-| Conversion of 0.45 V above zero | ≤ 6 LSB | 4 LSB | ss_cold | extracted ramp, schematic blocks | met |
-| INL over the 0.49 V span | ≤ 1.5 LSB | | | model, not built | open |
-| INL, stretch | ≤ 0.75 LSB | | | model, not built | not measured (stretch) |
-| Input-referred noise, estimate from .noise from 1 Hz | ≤ 0.35 mV | 0.206 mV | ff_hot | schematic | met |
-| Active power of the analog blocks, tt | ≤ 0.6 mW | 0.232 mW | tt | extracted ramp, schematic blocks | met |
-| Standby current, PD high, ff_hot | ≤ 2 uA | 0.206 uA | ff_hot | extracted ramp, schematic blocks | met |
-| Model against transistors at 0.25 V above zero | ≤ 2 LSB | | | model, not built | open |
-| Wake from standby and convert 0.49 V above zero, tt | ≤ 6 LSB | 1 LSB | tt | extracted ramp, schematic blocks | met |
-| Wake from standby and convert 0.49 V above zero | ≤ 6 LSB | 4 LSB | ss_cold | extracted ramp, schematic blocks | met |
-| The same, 8 mismatch samples at ss_cold (project's own row) | ≤ 6 LSB | 5 LSB | ss_cold sample 8 | extracted ramp, schematic blocks | met |
-| Phase margin of the slope reference loop | ≥ 60° | 63.5° | ff_hot | extracted ramp, schematic slope | met |
-| Bias start-up from zero current | ≤ 5 us | 0.189 us | ss_cold | schematic | met |
-| Controller bench failures, reset unknowns | 0 | | | logic bench, not built | open |
-| Controller flow: violations, setup and hold slack | 0, ≥ 0 ns | | | flow, not run | open |
-
-Until the model is built, the convert bench prints the agreement of the Tcl prediction from
-block simulations with the transistor code at 0.25 V as prediction_agree_lsb (worst 2 LSB, at
-ss_hot and ff_hot in the same run). It does not stand in for the model's row.
+<!-- results start -->
+<!-- results end -->
 
 ## Getting started
 
 You need the sign-off command `signoff`, ngspice 45 with its d_cosim code model and the ivlng
-shim, Icarus Verilog 13, Verilator 5, Magic 8.3, Tcl 8.6 with tcllib, and the sky130A PDK under
-`$PDK_ROOT`. `.ci/run` installs Tcl, tcllib, make and patch from Debian's packages and checks
-that the rest is on the machine. `signoff` is
-the project's sign-off: only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means
-that every failure is on the open list in signoff/pending.
+shim, Icarus Verilog 13, Verilator 5.046, Magic 8.3, Yosys with read_slang, OpenROAD with the OpenROAD flow scripts under
+`$FLOW_HOME`, Tcl 8.6 with tcllib, and the sky130A PDK under `$PDK_ROOT`. `.ci/run` installs
+Tcl, tcllib, make and patch from Debian's packages and checks that the rest is on the machine.
+`signoff` is the project's sign-off: only its last line `SIGNOFF PASS` means signed off.
+`SIGNOFF OPEN` means that every failure is on the open list in signoff/pending.
 
 ```
 make convert   # one whole-channel conversion at the typical corner
 make check     # the tests, then signoff run on each configuration in signoff/
 ```
 
-`make convert` characterises the blocks at tt, searches the trim code on the prediction, converts
-the zero level, then lets the channel wake from sleep and convert 0.49 V above zero with the
-controller co-simulated. It prints the trim code, ZERO, the result and its error in LSB.
+`make convert` characterises the blocks at tt, writes the model's parameters, runs the
+controller's power-up calibration on the model, then lets the channel wake from sleep and convert
+0.49 V above zero on transistors with the controller co-simulated and the code, pedestal and ZERO
+of the model's calibration written through the register port. It prints the registers, the
+result and its error in LSB.
 
 ## Operation
 
 A conversion starts asleep. The trigger wakes every block, and the selected input is placed on
-C_H while the ramp is held at VRST. After 375 cycles (1.5 us) the mux opens, and two cycles later
-the ramp is released. Counting starts 23 cycles after release, so the zero level lands near
-count 20. The comparator's rising edge latches the Gray word, which is read through a two-flop
-synchroniser. raw is the binary count, result is raw less ZERO (floored at 0), and OVF is set
-when no edge comes within 1024 cycles. An edge that is already there when counting starts reads
-0 without OVF. The channel then returns to sleep.
+C_H while the ramp is held at VRST. After 375 cycles (1.5 us) the mux opens, and two cycles later,
+on the last hold cycle, the ramp is released and the latch is cleared. Counting starts PEDESTAL
+cycles later (0 to 127), so the zero level lands near count 8. The comparator's rising edge
+latches the Gray word, which is read through a two-flop synchroniser. raw is the binary count,
+result is raw less ZERO (floored at 0, two cycles later), and OVF is set when no edge comes within
+1024 cycles. An edge that is already there when counting starts reads 0 without OVF. The channel
+then returns to sleep.
 
-The trim code and ZERO are written through the register port. The power-up search that finds
-them is not built in the controller yet (see signoff/pending). The benches run the same search in
-Tcl on counts predicted from block simulations at the bench's corner, then convert on
-transistors at the code that it keeps.
+The controller calibrates at reset release while cal_req is high, and on each rising edge of
+cal_req. It wakes once, and a 7-step binary search converts the zero level and the reference at
+each trial trim code with PEDESTAL = 0, keeping the code whose reference lands nearest 900 counts
+above the zero. The zero count of the kept code sets the pedestal so that a final zero conversion,
+which gives ZERO, lands at 8. A calibration takes 15 conversions (17 when the search ends at code
+0), under 80 us. cal_fail is set when the kept code is 0 or 127 or ZERO reads 0. The registers can
+also be written while asleep, which is how the transistor benches take the model's calibration.
+doc/datasheet.rst gives the timing, the registers and the figures.
 
 ### Channel ports (lw_channel)
 
@@ -114,14 +87,16 @@ Every control input is buffered by a sky130_fd_sc_hd__buf_2 on VDDD inside lw_ch
 | clk, rst_n | in | 250 MHz counter clock, asynchronous reset |
 | trig | in | start a conversion |
 | sel[1:0] | in | input to convert: 0 or 3 signal, 1 zero level, 2 reference |
-| cal_req | in | request calibration (the search is not built yet) |
+| cal_req | in | request a calibration, on its rising edge or held high through reset |
 | cmp | in | comparator, asynchronous |
-| wr_trim, trim_in[6:0] | in | load the trim code |
-| wr_zero, zero_in[9:0] | in | load ZERO |
+| wr_trim, trim_in[6:0] | in | load the trim code while asleep |
+| wr_zero, zero_in[9:0] | in | load ZERO while asleep |
+| wr_pedestal, pedestal_in[6:0] | in | load the pedestal while asleep |
 | pd, s_sig, s_zero, s_ref, ramp_rst, trim[6:0] | out | analog controls |
+| pedestal[6:0] | out | cycles between ramp release and count start |
 | result[9:0], raw[9:0], zero[9:0] | out | zero-subtracted result, raw count, ZERO |
 | done, busy, ovf | out | conversion finished (held until the next), running, no edge |
-| cal_done, cal_fail | out | calibration status (held low until the search is built) |
+| cal_done, cal_fail | out | calibration finished, and its code or ZERO out of range |
 | missed | out | a trigger, cal_req edge or register write came while busy |
 
 ## Layout of the project
@@ -131,14 +106,18 @@ Every control input is buffered by a sky130_fd_sc_hd__buf_2 on VDDD inside lw_ch
 | cells/ | one SPICE subcircuit a block, and lw_channel, the top |
 | layout/ | the Magic script that draws lw_ramp, and the merge of its extracted units |
 | rtl/ | the controller, its Gray counter and the d_cosim wrapper |
-| benches/ | ngspice decks and Tcl command benches that signoff runs; benches/dev/ holds design benches |
-| tcl/lulwilk/ | the measurement package: waveforms, counts, the trim search, prediction, channel runs |
-| tests/ | tcltest suite with its cases, and the controller's testbench in tests/logic/ |
+| model/ | the channel's real-number model and the bench that runs it with the controller |
+| flow/ | the stock OpenROAD flow's configuration and constraints for the controller |
+| benches/ | ngspice decks and Tcl command benches that signoff runs; benches/dev/ holds design benches, benches/records/ the long records |
+| tcl/lulwilk/ | the measurement package: waveforms, counts, curves, INL, the model's parameters, channel runs |
+| tests/ | tcltest suite with its cases, the controller's testbench in tests/logic/, planted faults in tests/faults/ |
 | signoff/ | the configurations (lulwilk.toml for the channel, lw_ramp.toml for the drawn ramp), the locked limits and the open items |
-| doc/ | design review, design failures, performance notes |
+| doc/ | datasheet, design review, design failures, performance notes, long records |
 
 Design benches run with `signoff sim benches/dev/dev.toml BENCH --corner tt`, and at the crossed
-corners with `signoff sim benches/dev/crossed.toml BENCH --corner NAME`.
+corners with `signoff sim benches/dev/crossed.toml BENCH --corner NAME`. The records too long
+for CI run with `make record-calibration` and `make record-linearity` and are written to
+doc/records/.
 
 ## Layout
 
