@@ -189,3 +189,14 @@ The first wake time taken from the ramp current in VRST never settled within 1 %
 characterisation decks integrate with the trapezoidal rule, which makes a source's current
 alternate by about ±0.2 µA from one time step to the next around the 0.52 µA of the ramp. Each
 sample is now averaged with the next before the settling is found (0.74 µs at tt).
+
+Replica-body fault not caught at ff_hot
+---------------------------------------
+
+With the replica follower's body on VDDA, the model's sweep at ff_hot ended at code 943 at
+0.80 V, so the INL bench stopped on the missing codes instead of printing a figure, and a fault
+that crashes its bench is not caught. The replica's body effect lifts the followed ramp by more
+than 0.1 V, the zero level already reads 0, and the whole transfer curve moves up the input. The
+bench now carries a sweep that stops short of code 979 on, 50 mV at a time up to 1.2 V, with the
+calibrated registers written. The fault then reads 7.9 LSB of INL at ff_hot, and the nominal
+sweep is unchanged (0.402 LSB at tt).
