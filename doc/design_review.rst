@@ -265,7 +265,8 @@ signoff/pending.
      - function_mismatch adds about 32 CPU-minutes to CI.
      - minor
      - The netlists with m and mult, and the extracted ramp with merged units.
-     - CI wall time in doc/performance.rst.
+     - CI time in doc/performance.rst: 25 min 41 s on 8 cores and 140 CPU-minutes for
+       .ci/run on a clean clone of commit 6407a73, with the model, the logic and the flow.
    * - 27
      - One pedestal shared by sixteen channels would let a +5σ channel pass count 1021.
      - minor

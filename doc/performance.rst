@@ -3,8 +3,8 @@ Performance
 
 The figures here come from transistor-level runs: lw_ramp from its extracted layout (with the
 parallel units merged, see below) and every other block from its schematic, unless a figure
-says otherwise. The run that made each figure is named beside it. The real-number model is not
-built yet, so no figure here comes from it.
+says otherwise. The run that made each figure is named beside it. Figures from the real-number
+model say so.
 
 Simulation time
 ---------------
@@ -19,7 +19,10 @@ point only where an analog node or a controller output moves.
 The characterisation that each command bench runs first (eight ramp transients, four comparator
 delay points at code 127 and one slow follower sweep) takes 71 s of wall time at tt on the
 extracted ramp alone on the machine (trim bench, ``signoff sim``), against a budget of 90 s, and
-took 95 s in the clean-clone run below, beside the other benches.
+took 95 s in the clean-clone run below, beside the other benches. The model's parameters are
+then written from it, the model is checked against the counts of the eight ramp transients, and
+the controller's calibration runs on the model under Verilator, which together take about 2 s.
+The INL bench's sweep of 11,101 model conversions takes about 45 s.
 
 Magic writes each of lw_ramp's 752 drawn units as a device of its own. That keeps the mismatch
 of every unit, but a characterisation ramp on that netlist took 47 s at ss_hot. ``make
@@ -33,57 +36,72 @@ voltage and comparator edge to every printed digit.
 Search and conversion at each corner
 ------------------------------------
 
-From the function bench of ``signoff run signoff/lulwilk.toml`` in ``.ci/run`` on commit f175dd0
-(extracted ramp, nominal devices):
+From the function bench of ``signoff run signoff/lulwilk.toml`` in ``.ci/run`` on a clean clone
+of commit 6407a73 (extracted ramp, nominal devices). The code, pedestal and ZERO are those of the
+controller's calibration on the model at that corner, which the bench writes through the
+register port before the transistors convert.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Trim code
+     - Pedestal
      - ZERO
      - Result for 0.49 V
      - Error (LSB)
-     - Comparator delay, worst (ns)
+     - Comparator offset (mV)
+     - Model check (counts)
      - Follower source margin (mV)
    * - tt
      - 56
-     - 24
-     - 979
+     - 37
+     - 8
+     - 981
      - 1
-     - 11.6
+     - 0.83
+     - 0
      - 276
    * - ss_cold
      - 106
-     - 24
+     - 39
+     - 8
      - 984
      - 4
-     - 16.3
+     - −0.27
+     - 2
      - 53
    * - ss_hot
      - 117
-     - 22
+     - 37
+     - 8
      - 981
      - 1
-     - 16.7
+     - −0.23
+     - 1
      - 271
    * - ff_cold
      - 5
-     - 24
+     - 39
+     - 8
      - 980
      - 0
-     - 9.9
+     - −0.48
+     - 1
      - 300
    * - ff_hot
      - 12
-     - 24
+     - 39
+     - 8
      - 980
      - 0
-     - 10.2
+     - 0.96
+     - 1
      - 523
 
-The comparator delay is the worst of the four delay points that the characterisation takes at
-code 127, from the followers' crossing to the returned CMP edge.
+The comparator offset is the part of its delay that scales with 1/slope, taken from the code-0
+ramp against code 127 at the zero level. The model check is the largest difference between the
+model's count and the transistors' over the eight characterisation ramps at PEDESTAL = 0.
 
 Block currents
 --------------
@@ -116,11 +134,10 @@ asleep (bench power, tt, same run):
 CI time
 -------
 
-``.ci/run`` on a clean clone of commit f175dd0, with an empty HOME, took 13 min 45 s of wall time
-on 8 cores and 89 CPU-minutes (86 user, 3 system). The same run on commit 9ea98b7 took 15 min
-35 s and 100 CPU-minutes, with the same table of results. Nearly all of it is the command benches, each
-of which characterises the channel first. Summed over their runs, from each run folder's first
-to last file:
+``.ci/run`` on a clean clone of commit 6407a73, with an empty HOME and the specification's lock beside
+it, took 25 min 41 s of wall time on 8 cores and 140 CPU-minutes (136 user, 4 system). Nearly all of
+it is the command benches, each of which characterises the channel first, and the flow. Summed
+over their runs, from each run folder's first to last file:
 
 .. list-table::
    :header-rows: 1
@@ -130,20 +147,30 @@ to last file:
      - Time (s)
    * - trim (5 corners, 8 samples at tt, ss_hot and ff_cold)
      - 29
-     - 2873
+     - 3623
    * - function (5 corners, 8 samples at ss_cold)
      - 13
-     - 1440
+     - 1473
    * - convert (5 corners)
      - 5
-     - 646
+     - 696
+   * - inl (5 corners, model)
+     - 5
+     - 744
+   * - flow (stock OpenROAD flow, both corners)
+     - 1
+     - 647
+   * - logic (Icarus and Verilator)
+     - 1
+     - 64
    * - wake, startup, stability, noise, standby and power
      - 22
-     - 69
+     - 72
 
-The planted faults took another minute, and signoff/lw_ramp.toml (DRC, LVS, extraction, wake-up
-at five corners and its fault) about two. The run was not repeated on 2 cores. From its CPU time
-it would take about 45 to 50 minutes there, inside CI's 120.
+The planted faults took another 315 s of wall time (the replica-body fault reruns the INL bench
+at five corners), and signoff/lw_ramp.toml (DRC, LVS, extraction, wake-up at five corners and
+its fault) about two minutes. The run was not repeated on 2 cores. From its CPU time it would
+take about 70 to 80 minutes there, inside CI's 120 minutes.
 
 Mismatch
 --------
