@@ -26,12 +26,9 @@ proc controller_deck {image cmpRise} {
         "VDDA vdda 0 {vdd}" \
         "RLOAD vdda 0 1meg" \
         [::lulwilk::channel::controller $inputs $image] \
-        "VLOW a_low 0 0" \
-        "VRST_N a_rst_n 0 PWL(0 0 20n 0 20.1n {vdd})" \
         "VTRIG a_trig 0 PWL(0 0 100n 0 100.1n {vdd} 140n {vdd} 140.1n 0)" \
         "VCMP cmp 0 PWL(0 0 [::lulwilk::channel::ns $cmpRise] 0 [::lulwilk::channel::ns [expr {$cmpRise + 0.1e-9}]] {vdd})" \
-        ".model in_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)" \
-        "ain \[a_low a_rst_n a_trig cmp\] \[d_low d_rst_n d_trig d_cmp\] in_bridge" \
+        "ain \[a_trig cmp\] \[d_trig d_cmp\] in_bridge" \
         [::lulwilk::channel::word_reader $done 0 100e-9] \
         ".end"] \n]
 }

@@ -472,8 +472,8 @@ proc ::lulwilk::channel::cosim_deck {code zeroWord pedestal select level trigger
     }
     lappend inputs d_read1 d_read0
     set selLevels [list [expr {($select >> 1) & 1}] [expr {$select & 1}]]
-    set analog [list a_low a_one a_rst_n a_write_trim a_write_pedestal a_trig a_sel1 a_sel0 cmp]
-    set digital [list d_low d_one d_rst_n d_write_trim d_write_pedestal d_trig d_sel1 d_sel0 d_cmp]
+    set analog [list a_one a_write_trim a_write_pedestal a_trig a_sel1 a_sel0 cmp]
+    set digital [list d_one d_write_trim d_write_pedestal d_trig d_sel1 d_sel0 d_cmp]
     for {set bit 9} {$bit >= 0} {incr bit -1} {
         lappend analog a_word$bit
         lappend digital d_word$bit
@@ -487,16 +487,13 @@ proc ::lulwilk::channel::cosim_deck {code zeroWord pedestal select level trigger
         [controller $inputs $image] \
         "" \
         "* bench strobes with real edges" \
-        "VLOW a_low 0 0" \
         "VONE a_one 0 PWL(0 0 40n 0 40.1n {vdd})" \
-        "VRST_N a_rst_n 0 PWL(0 0 20n 0 20.1n {vdd})" \
         "VWRITE_TRIM a_write_trim 0 PWL(0 0 60n 0 60.1n {vdd} 68n {vdd} 68.1n 0)" \
         "VWRITE_PEDESTAL a_write_pedestal 0 PWL(0 0 80n 0 80.1n {vdd} 88n {vdd} 88.1n 0)" \
         {*}$wordSources \
         "VTRIG a_trig 0 PWL(0 0 $trigRise 0 [ns [expr {$trigger + 0.1e-9}]] {vdd} $trigFall {vdd} [ns [expr {$trigger + 40.1e-9}]] 0)" \
         "VSEL1 a_sel1 0 [expr {[lindex $selLevels 0] ? "{vdd}" : 0}]" \
         "VSEL0 a_sel0 0 [expr {[lindex $selLevels 1] ? "{vdd}" : 0}]" \
-        ".model in_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)" \
         "ain \[[join $analog { }]\]" \
         "+ \[[join $digital { }]\] in_bridge" \
         "" \
@@ -506,7 +503,7 @@ proc ::lulwilk::channel::cosim_deck {code zeroWord pedestal select level trigger
         ".end"] \n]
 }
 
-# The controller in d_cosim and its bridges into the channel's buffers.
+# The controller in d_cosim with its reset, and its bridges into the channel's buffers.
 # inputs: the 28 digital nets of its input vector, from rst_n down to read_sel[0].
 proc ::lulwilk::channel::controller {inputs image} {
     if {[llength $inputs] != 28} {
@@ -519,6 +516,12 @@ proc ::lulwilk::channel::controller {inputs image} {
         "+ \[d_pd d_ramp_rst d_s_sig d_s_zero d_s_ref d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0" \
         "+ d_done d_busy d_ovf d_missed d_cal_done d_cal_fail" \
         "+ d_data9 d_data8 d_data7 d_data6 d_data5 d_data4 d_data3 d_data2 d_data1 d_data0\] controller" \
+        "" \
+        "* reset released at 20 ns, and the inputs' bridge" \
+        "VLOW a_low 0 0" \
+        "VRST_N a_rst_n 0 PWL(0 0 20n 0 20.1n {vdd})" \
+        ".model in_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)" \
+        "areset \[a_low a_rst_n\] \[d_low d_rst_n\] in_bridge" \
         "" \
         "* PD held high while reset is low" \
         "* ngspice solves the operating point before the controller has run, with its outputs low," \
@@ -660,12 +663,9 @@ proc ::lulwilk::channel::calibration_deck {stop dataPath {image ./lw_cosim.vvp}}
         [controller $inputs $image] \
         "" \
         "* bench strobes with real edges" \
-        "VLOW a_low 0 0" \
         "VONE a_one 0 {vdd}" \
-        "VRST_N a_rst_n 0 PWL(0 0 20n 0 20.1n {vdd})" \
         "VREAD0 a_read0 0 PWL(0 0 [ns $switchRead] 0 [ns [expr {$switchRead + 0.1e-9}]] {vdd})" \
-        ".model in_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)" \
-        "ain \[a_low a_one a_rst_n a_read0 cmp\] \[d_low d_one d_rst_n d_read0 d_cmp\] in_bridge" \
+        "ain \[a_one a_read0 cmp\] \[d_one d_read0 d_cmp\] in_bridge" \
         ".model word_bridge dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=100p t_fall=100p)" \
         "aword \[d_cal_done d_cal_fail d_busy d_data9 d_data8 d_data7 d_data6 d_data5 d_data4 d_data3 d_data2 d_data1 d_data0\]" \
         "+ \[cal_done cal_fail busy data9 data8 data7 data6 data5 data4 data3 data2 data1 data0\] word_bridge" \
