@@ -135,7 +135,9 @@ CI time
 -------
 
 ``.ci/run`` on a clean clone of commit 6407a73, with an empty HOME and the specification's lock beside
-it, took 25 min 41 s of wall time on 8 cores and 140 CPU-minutes (136 user, 4 system). Nearly all of
+it, took 25 min 41 s of wall time on 8 cores and 140 CPU-minutes (136 user, 4 system). The same run on commit f62bccc, which
+only moves the controller's reset strobe within the deck builder, gave the same table in 28 min
+52 s and 148 CPU-minutes. Nearly all of
 it is the command benches, each of which characterises the channel first, and the flow. Summed
 over their runs, from each run folder's first to last file:
 

@@ -60,7 +60,7 @@ their reasons in signoff/pending.
 <!-- results end -->
 
 signoff/lw_ramp.toml, the drawn ramp generator's own configuration (DRC, LVS, extraction and
-wake-up), gave SIGNOFF PASS in the same run. Every row of the specification is met. The one item
+wake-up), gave SIGNOFF PASS in the same run, and the same run on commit f62bccc gave the same table. Every row of the specification is met. The one item
 left in signoff/pending is a design budget, not a row: the slope's mismatch σ of 0.89 % against
 0.8 %. The long records (calibration and linearity on transistors at tt) are in doc/records/, and
 the datasheet is doc/datasheet.rst.
