@@ -5,13 +5,14 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all test check convert clean record-calibration record-linearity
+.PHONY: all test check convert clean record-calibration record-linearity record-edge-step
 
 all: cosim model extraction
 
 include rtl/Makefile.inc
 include model/Makefile.inc
 include layout/Makefile.inc
+include $(sort $(wildcard layout/*.mk))
 
 # Measurement tests
 test: all
@@ -39,3 +40,8 @@ record-calibration record-linearity: record-%: all
 	$(SIGNOFF) sim benches/records/records.toml $* --corner $(RECORD_CORNER) --samples 0 \
 		--out build/records/$* || status=$$?; \
 	tclsh benches/records/record.tcl $* $(RECORD_CORNER) build/records/$* $$status; exit $$status
+
+# The edge-timed benches at the 0.5 ns fine step and at 0.2 ns
+EDGE_CORNER ?= ss_cold
+record-edge-step: all
+	tclsh benches/records/edge_step.tcl $(EDGE_CORNER)

@@ -15,12 +15,14 @@ set code [dict get $calibration code]
 set pedestal [dict get $calibration pedestal]
 set zeroWord [dict get $calibration zero]
 foreach conversion [dict get $calibration conversions] name $names {
-    set model($name) [lindex $conversion 2]
+    lassign $conversion level raw model($name) ovf
+    set predicted($name) [expr {$ovf ? "" : $raw}]
 }
 
 # One conversion a run, the registers written through the register port
 foreach above $steps name $names {
-    set conversion [::lulwilk::channel::cosim convert_$name $code $zeroWord $pedestal 0 [expr {$zeroLevel + $above}]]
+    set conversion [::lulwilk::channel::cosim convert_$name $code $zeroWord $pedestal 0 [expr {$zeroLevel + $above}] \
+        $predicted($name)]
     if {[dict get $conversion ovf]} {
         puts "the conversion of $above V overflowed"
     }

@@ -261,3 +261,113 @@ test delay-point-no-edge {a comparator that never fires fails} -setup {
 } -cleanup {
     supply_restore
 } -returnCodes error -match glob -result "*never fired*"
+
+# Fine-step window
+test edge-step-default {the fine step is 0.5 ns unless set} -setup {
+    set saved [array get ::env LULWILK_EDGE_STEP]
+    unset -nocomplain ::env(LULWILK_EDGE_STEP)
+} -body {
+    ::lulwilk::channel::edge_step
+} -cleanup {
+    array set ::env $saved
+} -result 0.5e-9
+
+test edge-step-finer {LULWILK_EDGE_STEP sets a finer step} -setup {
+    set saved [array get ::env LULWILK_EDGE_STEP]
+    set ::env(LULWILK_EDGE_STEP) 0.2e-9
+} -body {
+    ::lulwilk::channel::edge_step
+} -cleanup {
+    unset ::env(LULWILK_EDGE_STEP)
+    array set ::env $saved
+} -result 0.2e-9
+
+test edge-step-coarser {a step above 0.5 ns fails} -setup {
+    set saved [array get ::env LULWILK_EDGE_STEP]
+    set ::env(LULWILK_EDGE_STEP) 1e-9
+} -body {
+    ::lulwilk::channel::edge_step
+} -cleanup {
+    unset ::env(LULWILK_EDGE_STEP)
+    array set ::env $saved
+} -returnCodes error -match glob -result "*at most*"
+
+test edge-step-garbled {a step that is no number fails} -setup {
+    set saved [array get ::env LULWILK_EDGE_STEP]
+    set ::env(LULWILK_EDGE_STEP) 0.2n
+} -body {
+    ::lulwilk::channel::edge_step
+} -cleanup {
+    unset ::env(LULWILK_EDGE_STEP)
+    array set ::env $saved
+} -returnCodes error -match glob -result "*not a step*"
+
+# Corners of a grid source, as times in seconds
+proc grid_times {window} {
+    set text [::lulwilk::channel::grid $window]
+    set numbers [regexp -all -inline {[0-9.]+n} $text]
+    lmap value $numbers {expr {[string trimright $value n] * 1e-9}}
+}
+
+test grid-corners {a 10 ns window from 1 us has 21 corners 0.5 ns apart} {
+    set times [grid_times {1e-6 1.01e-6}]
+    list [llength $times] [near [lindex $times 0] 1e-6 1e-15] [near [lindex $times end] 1.01e-6 1e-15] \
+        [near [expr {[lindex $times 1] - [lindex $times 0]}] 0.5e-9 1e-15]
+} {21 1 1 1}
+
+test grid-alternates {the grid's corners alternate between 0 and 1} {
+    set text [::lulwilk::channel::grid {1e-6 1.002e-6}]
+    regexp -all -inline {n ([01])} $text
+} {{n 0} 0 {n 1} 1 {n 0} 0 {n 1} 1 {n 0} 0}
+
+test grid-backwards {a window that ends before it starts fails} -body {
+    ::lulwilk::channel::grid {2e-6 1e-6}
+} -returnCodes error -match glob -result "*not two rising times*"
+
+test grid-at-zero {a window from time 0 fails, since the source starts there} -body {
+    ::lulwilk::channel::grid {0 1e-6}
+} -returnCodes error -match glob -result "*not two rising times*"
+
+test count-window {count 40 after a pedestal of 8 is stepped finely 16 counts either side} {
+    lassign [::lulwilk::channel::count_window 1.508e-6 8 40] from to
+    list [near $from [expr {1.508e-6 + 32 * 4e-9}] 1e-15] [near $to [expr {1.508e-6 + 65 * 4e-9}] 1e-15]
+} {1 1}
+
+test count-window-release {a window never starts before the release} {
+    lassign [::lulwilk::channel::count_window 1.508e-6 0 3] from to
+    near $from 1.508e-6 1e-15
+} 1
+
+test check-window-inside {an edge inside its window passes} {
+    ::lulwilk::channel::check_window run 1.6e-6 {1.5e-6 1.7e-6}
+} {}
+
+test check-window-late {an edge after its window fails} -body {
+    ::lulwilk::channel::check_window run 1.8e-6 {1.5e-6 1.7e-6}
+} -returnCodes error -match glob -result "*1800.0 ns lies outside*"
+
+test check-window-early {an edge before its window fails} -body {
+    ::lulwilk::channel::check_window run 1.4e-6 {1.5e-6 1.7e-6}
+} -returnCodes error -match glob -result "*outside*"
+
+test check-window-none {no edge fails} -body {
+    ::lulwilk::channel::check_window run none {1.5e-6 1.7e-6}
+} -returnCodes error -match glob -result "*edge at none*"
+
+# Superposed ramps: code 0 rises 1 mV a step, and bit b adds 2^b uV a step
+set bitRamps [list [lmap n {0 1 2 3} {expr {$n * 1e-3}}]]
+foreach bit {0 1 2 3 4 5 6} {
+    lappend bitRamps [lmap n {0 1 2 3} {expr {$n * (1e-3 + (1 << $bit) * 1e-6)}}]
+}
+
+test superpose-zero {code 0 is the code-0 ramp} {
+    ::lulwilk::channel::superpose $bitRamps 0
+} {0.0 0.001 0.002 0.003}
+
+test superpose-code {code 5 adds bits 0 and 2 alone} {
+    lmap value [::lulwilk::channel::superpose $bitRamps 5] {format %.6f $value}
+} {0.000000 0.001005 0.002010 0.003015}
+
+test superpose-top {code 127 adds every bit} {
+    format %.6f [lindex [::lulwilk::channel::superpose $bitRamps 127] end]
+} 0.003381

@@ -108,10 +108,10 @@ test model-write-ramps {ramps of unequal length fail} -body {
 
 # Comparator with an input offset: it fires 5 ns after the followed ramp passes
 # the followed sample by offset. The characterisation takes the delay curve at
-# code 127 and the offset from code 0 against code 127 at the zero level; the
-# model must then give each count within 1 of the comparator's at codes 0, 64
-# and 127, and so reference less zero too. At code 0 a reference at 0.70 V would
-# overflow the window without a pedestal, so the test takes 0.55 V.
+# code 127 at eight levels and the offset from code 0 against code 127 at the
+# zero level. The model must then give each count within 1 of the comparator's at
+# codes 0, 64 and 127, and so reference less zero too. At code 0 a reference at
+# 0.70 V would overflow the window without a pedestal, so the test takes 0.55 V.
 set env(SIGNOFF_VDD) 1.8
 proc offset_wave {code level offset release} {
     set s [slope $code]
@@ -132,8 +132,8 @@ proc true_count {code level offset} {
 }
 set identity {{0.0 0.6} {1.5 2.1}}
 foreach offset {3e-3 -3e-3} {
-    set waves [dict create ramp0 [list 0 0.25 [offset_wave 0 0.25 $offset 1.0e-6]]]
-    foreach level {0.25 0.42 0.58 0.74} {
+    set waves [dict create low250 [list 0 0.25 [offset_wave 0 0.25 $offset 1.0e-6]]]
+    foreach level $::lulwilk::channel::delayLevels {
         dict set waves delay[format %.0f [expr {$level * 1e3}]] [list 127 $level [offset_wave 127 $level $offset 1.0e-6]]
     }
     lassign [::lulwilk::channel::comparator $waves 1.0e-6 $identity $identity] delays found

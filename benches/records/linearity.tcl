@@ -23,7 +23,7 @@ set rows {}
 foreach conversion [dict get $calibration conversions] {
     lassign $conversion level raw model ovf
     set name level[format %.0f [expr {($level - $zeroLevel) * 1e4}]]
-    set found [::lulwilk::channel::cosim $name $code $zeroWord $pedestal 0 $level]
+    set found [::lulwilk::channel::cosim $name $code $zeroWord $pedestal 0 $level [expr {$ovf ? "" : $raw}]]
     lappend rows [list $level $model [dict get $found result] [dict get $found ovf]]
 }
 

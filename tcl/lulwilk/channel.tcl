@@ -15,7 +15,10 @@ namespace eval ::lulwilk::channel {
     variable probes {v(xch.ramp) v(xch.vhold) v(xch.vf_sig) v(xch.vf_ramp) v(cmp)}
     variable followerSources {xfsig xframp}
     variable delayCode 127
-    variable delayLevels {0.25 0.42 0.58 0.74}
+    variable delayLevels {0.25 0.32 0.39 0.46 0.53 0.60 0.67 0.74}
+    variable approach 0.06
+    variable edgeStep 0.5e-9
+    variable edgeMargin 16
     variable rampStep 1e-9
     variable pdFall 1e-9
     variable wakeCode 64
@@ -48,9 +51,9 @@ proc ::lulwilk::channel::preamble {title {resetSource ""}} {
         "" \
         "* bench levels through their source resistance" \
         "VZEROS vzero_s 0 $::lulwilk::channel::zeroLevel" \
-        "RZERO vzero_s vzero 1k" \
+        "RZERO vzero_s vzero 5k" \
         "VREFS vref_s 0 $::lulwilk::channel::refLevel" \
-        "RREF vref_s vref 1k" \
+        "RREF vref_s vref 5k" \
         "VRSTS vrst_s 0 $resetSource" \
         "RRST vrst_s vrst 200" \
         ""] \n]
@@ -92,20 +95,85 @@ proc ::lulwilk::channel::instance {} {
         "CCMP cmp 0 5f"] \n]
 }
 
-# One analog conversion: wake with a switch closed, hold, release the ramp
-proc ::lulwilk::channel::conversion_deck {code select level dataPath {extra {}}} {
+# Fine time step for edge-timed stretches. LULWILK_EDGE_STEP sets another, for the
+# run that shows a figure unchanged at a finer step.
+proc ::lulwilk::channel::edge_step {} {
+    variable edgeStep
+    if {![info exists ::env(LULWILK_EDGE_STEP)]} {
+        return $edgeStep
+    }
+    set step $::env(LULWILK_EDGE_STEP)
+    if {![string is double -strict $step] || !($step > 0 && $step <= $edgeStep)} {
+        error "LULWILK_EDGE_STEP is '$step', not a step above 0 and at most $edgeStep s"
+    }
+    return $step
+}
+
+# Breakpoints one edge step apart from one time to another, on a source that feeds
+# nothing. ngspice takes a time point at each, so it steps finely only there, where
+# the comparator's edge can fall, and not over the whole record.
+proc ::lulwilk::channel::grid {window} {
+    lassign $window from to
+    if {!($from > 0 && $to > $from)} {
+        error "the fine-step window '$window' is not two rising times after 0"
+    }
+    set step [edge_step]
+    set count [expr {int(ceil(($to - $from) / $step - 1e-6))}]
+    set lines [list "* fine time step where the edge can fall" "VGRID grid 0 PWL(0 0"]
+    set points {}
+    for {set index 0} {$index <= $count} {incr index} {
+        lappend points [format %.4fn [expr {($from + $index * $step) * 1e9}]] [expr {$index % 2}]
+        if {[llength $points] >= 24} {
+            lappend lines "+ [join $points { }]"
+            set points {}
+        }
+    }
+    if {[llength $points] > 0} {
+        lappend lines "+ [join $points { }]"
+    }
+    lappend lines "+ )"
+    return [join $lines \n]
+}
+
+# Window around a predicted count, edgeMargin counts to each side, from a release time
+proc ::lulwilk::channel::count_window {release pedestal count} {
+    variable period
+    variable edgeMargin
+    set edge [expr {$release + ($pedestal + $count) * $period}]
+    return [list [expr {max($release, $edge - $edgeMargin * $period)}] [expr {$edge + ($edgeMargin + 1) * $period}]]
+}
+
+# Fail an edge that fell outside its fine-step window, where its time is coarse
+proc ::lulwilk::channel::check_window {name edge window} {
+    lassign $window from to
+    if {$edge eq "none" || $edge < $from || $edge > $to} {
+        set at [expr {$edge eq "none" ? "none" : [format "%.1f ns" [expr {$edge * 1e9}]]}]
+        error [format "%s: the comparator edge at %s lies outside the fine-step window from %.1f to %.1f ns" \
+            $name $at [expr {$from * 1e9}] [expr {$to * 1e9}]]
+    }
+}
+
+# One analog conversion: wake with a switch closed, hold, release the ramp.
+# options: probes (more vectors), reset (the ramp's reset level), stop (time after
+# release) and window (the fine-step stretch, absolute times).
+proc ::lulwilk::channel::conversion_deck {code select level dataPath {options {}}} {
     variable wake
     variable window
-    set probes [concat $::lulwilk::channel::probes $extra]
+    set probes $::lulwilk::channel::probes
+    if {[dict exists $options probes]} {
+        lappend probes {*}[dict get $options probes]
+    }
+    set reset [expr {[dict exists $options reset] ? [dict get $options reset] : $::lulwilk::channel::resetLevel}]
     set release [release_time]
-    set stop [expr {$release + $window}]
+    set stop [expr {$release + ([dict exists $options stop] ? [dict get $options stop] : $window)}]
+    set fine [expr {[dict exists $options window] ? [grid [dict get $options window]] : ""}]
     set switches {}
     foreach name {s_sig s_zero s_ref} {
         set steps [expr {$name eq $select ? [list 1e-9 1 $wake 0] : {}}]
         lappend switches [control $name $steps]
     }
     return [join [list \
-        [preamble "analog conversion at code $code on $select"] \
+        [preamble "analog conversion at code $code on $select" $reset] \
         "VSIGS vsig_s 0 $level" \
         "RSIG vsig_s vsig 5k" \
         [wake_source] \
@@ -113,6 +181,7 @@ proc ::lulwilk::channel::conversion_deck {code select level dataPath {extra {}}}
         [control ramp_rst [list 0.5e-9 1 $release 0]] \
         [trim_bits $code] \
         [instance] \
+        $fine \
         "" \
         ".control" \
         "save [join $probes { }]" \
@@ -161,19 +230,32 @@ proc ::lulwilk::channel::supply {} {
 }
 
 # Run one analog conversion and return its wave
-proc ::lulwilk::channel::convert {name code select level {extra {}}} {
+proc ::lulwilk::channel::convert {name code select level {options {}}} {
     lassign [::lulwilk::spice::inputs] header netlist folder
     set data [file join $folder $name.dat]
     file delete $data
-    ::lulwilk::spice::run $folder $name [conversion_deck $code $select $level $data $extra]
+    ::lulwilk::spice::run $folder $name [conversion_deck $code $select $level $data $options]
     return [::lulwilk::wave::read $data]
 }
 
-# Count of one analog conversion, counted at 4 ns in Tcl
-proc ::lulwilk::channel::count {name code pedestal select level} {
+# Count of one analog conversion, counted at 4 ns in Tcl. predicted is the model's
+# raw count, around which the transient steps finely; an empty one, where the
+# model overflows, steps coarsely and must find no edge.
+proc ::lulwilk::channel::count {name code pedestal select level predicted} {
     set release [release_time]
-    set wave [convert $name $code $select $level]
-    return [::lulwilk::count::from_crossing [edge $wave $release] $release $pedestal]
+    if {$predicted eq ""} {
+        set wave [convert $name $code $select $level]
+        set edge [edge $wave $release]
+        if {$edge ne "none"} {
+            error "$name: the comparator fired where the model predicts an overflow, so its edge was not stepped finely"
+        }
+    } else {
+        set window [count_window $release $pedestal $predicted]
+        set wave [convert $name $code $select $level [dict create window $window]]
+        set edge [edge $wave $release]
+        check_window $name $edge $window
+    }
+    return [::lulwilk::count::from_crossing $edge $release $pedestal]
 }
 
 # Comparator delay of one conversion as {common delay slope}: from the time at
@@ -207,19 +289,17 @@ proc ::lulwilk::channel::delay_point {wave release level signal replica} {
 
 # Comparator delay against common mode at one code, and the part of it that
 # scales with 1/slope. The offset part cancels in ref - zero only if both take it
-# at one slope, so the model takes the delay curve at the top code, whose ramp
-# passes the top level inside the window at every corner, and adds offset/slope
-# at the slope in use. The offset comes from the code-0 ramp's edge at the zero
-# level against the top code's at the same level. Every wave is a conversion of
-# the same channel deck, so a mismatch sample keeps its draws.
+# at one slope, so the model takes the delay curve at the top code and adds
+# offset/slope at the slope in use. The offset comes from the code-0 ramp's edge
+# at the zero level against the top code's at the same level. Every wave is a
+# conversion of the same channel deck, so a mismatch sample keeps its draws.
 proc ::lulwilk::channel::comparator {waves release signal replica} {
     variable delayCode
     set points {}
     dict for {name entry} $waves {
         lassign $entry code level wave
         if {[catch {delay_point $wave $release $level $signal $replica} point]} {
-            puts "$name: no delay point ($point)"
-            continue
+            error "$name: no delay point ($point)"
         }
         puts [format "%s: comparator delay %.2f ns at %.3f V, %.4f V/us (code %d)" $name \
             [expr {[lindex $point 1] * 1e9}] [lindex $point 0] [expr {[lindex $point 2] * 1e-6}] $code]
@@ -227,16 +307,14 @@ proc ::lulwilk::channel::comparator {waves release signal replica} {
     }
 
     # Offset from the two slopes at the zero level
-    # A channel whose followed ramp starts above the followed zero level has no
-    # meeting there, so its offset is taken as zero and said so.
-    if {[dict exists $points ramp0] && [dict exists $points delay250]} {
-        lassign [dict get $points ramp0] lowCode lowLevel lowCommon lowDelay lowSlope
-        lassign [dict get $points delay250] highCode highLevel highCommon highDelay highSlope
-        set offset [expr {($lowDelay - $highDelay) / (1.0 / $lowSlope - 1.0 / $highSlope)}]
-    } else {
-        puts "no offset: the zero level has no meeting at code 0 or at code $delayCode, so the offset is taken as 0"
-        set offset 0.0
+    foreach name {low250 delay250} {
+        if {![dict exists $points $name]} {
+            error "no $name run, so the offset cannot be taken"
+        }
     }
+    lassign [dict get $points low250] lowCode lowLevel lowCommon lowDelay lowSlope
+    lassign [dict get $points delay250] highCode highLevel highCommon highDelay highSlope
+    set offset [expr {($lowDelay - $highDelay) / (1.0 / $lowSlope - 1.0 / $highSlope)}]
 
     # Delay at the top code less its offset part
     set curve {}
@@ -246,12 +324,8 @@ proc ::lulwilk::channel::comparator {waves release signal replica} {
             lappend curve [list $common [expr {$delay - $offset / $slope}]]
         }
     }
-    if {[llength $curve] == 0} {
-        error "no delay point at code $delayCode"
-    }
-    # Hold a lone point flat, because the model reads curves of two points or more
-    if {[llength $curve] == 1} {
-        lappend curve [list [expr {[lindex $curve 0 0] + 0.1}] [lindex $curve 0 1]]
+    if {[llength $curve] < 2} {
+        error "[llength $curve] delay points at code $delayCode, fewer than the model's curve needs"
     }
     return [list [lsort -real -index 0 $curve] $offset]
 }
@@ -335,48 +409,108 @@ proc ::lulwilk::channel::followers {} {
     return $curves
 }
 
-# Ramps at code 0 and each bit alone, each with a held level, then the comparator
-# delay at one code and the follower curves, as the model's parameters
+# Ramp at any code on the model's grid, by superposing code 0 and each bit alone
+proc ::lulwilk::channel::superpose {ramps code} {
+    set base [lindex $ramps 0]
+    set result $base
+    for {set bit 0} {$bit < 7} {incr bit} {
+        if {($code >> $bit) & 1} {
+            set result [lmap sum $result value [lindex $ramps $bit+1] low $base {expr {$sum + $value - $low}}]
+        }
+    }
+    return $result
+}
+
+# Delay run at one code and held level: the ramp is released approach below the
+# level at which the static curves put the meeting, so the replica has settled
+# when it gets there, and the transient steps finely around the predicted meeting.
+# Returns the wave and its fine-step window.
+proc ::lulwilk::channel::delay_run {name code level ramps signal replica} {
+    variable approach
+    variable resetLevel
+    variable rampStep
+    set release [release_time]
+    set trip [::lulwilk::curve::invert $replica [::lulwilk::curve::interpolate $signal $level]]
+    set reset [expr {$trip - $approach}]
+    set ramp [superpose $ramps $code]
+    set index [lsearch -bisect -real [lmap value $ramp {expr {$value - $resetLevel}}] $approach]
+    if {$index < 1 || $index >= [llength $ramp] - 41} {
+        error "$name: the code $code ramp does not rise $approach V inside its record"
+    }
+    set reach [expr {$release + $index * $rampStep}]
+    set slope [expr {([lindex $ramp $index+40] - [lindex $ramp $index-1]) / (41 * $rampStep)}]
+
+    # Allow 15 mV of offset and hold step either side, and the comparator's delay after
+    set spread [expr {15e-3 / $slope}]
+    set window [list [expr {$reach - $spread}] [expr {$reach + $spread + 60e-9}]]
+    set wave [convert $name $code s_sig $level [dict create reset $reset window $window \
+        stop [expr {[lindex $window 1] + 20e-9 - $release}]]]
+    check_window $name [edge $wave $release] $window
+    return $wave
+}
+
+# Ramps at code 0 and each bit alone, the follower curves, then the comparator's
+# delay and the held level over the span, as the model's parameters
 proc ::lulwilk::channel::characterise {} {
     variable delayCode
     variable delayLevels
     variable resetLevel
     variable rampStep
     variable wakeCode
+    variable zeroLevel
     set release [release_time]
+
+    # Ramps at code 0 and each bit alone
     set ramps {}
-    set held {}
-    set checks {}
-    set waves [dict create]
-    set levels {0 0.25 1 0.30 2 0.35 4 0.40 8 0.45 16 0.50 32 0.55 64 0.60}
-    foreach {code level} $levels {
-        set wave [convert ramp$code $code s_sig $level [expr {$code == $wakeCode ? {i(vrsts)} : {}}]]
+    foreach code $::lulwilk::model::codes {
+        set options [expr {$code == $wakeCode ? [dict create probes i(vrsts)] : {}}]
+        set wave [convert ramp$code $code s_sig $zeroLevel $options]
         set times [::lulwilk::wave::column $wave time]
         lappend ramps [ramp_samples $times [::lulwilk::wave::column $wave v(xch.ramp)] $release]
-        lappend checks [list $code $level [dict get [::lulwilk::count::from_crossing [edge $wave $release] $release 0] count]]
-        if {$code == 0} {
-            dict set waves ramp0 [list $code $level $wave]
-        }
 
         # Wake from the ramp current that the reset switch returns to VRST
         if {$code == $wakeCode} {
             set wake [wake_time $times [::lulwilk::wave::column $wave i(vrsts)] [expr {$::lulwilk::channel::wake - 10e-9}]]
             puts [format "ramp%d: ramp current settled to 1 %% %.3f us after PD" $code [expr {$wake * 1e6}]]
+            set settling $wave
         }
-
-        # Held level against the input, after the hold step
-        set hold [::lulwilk::curve::interpolate [lmap t $times v [::lulwilk::wave::column $wave v(xch.vhold)] {list $t $v}] $release]
-        lappend held [list $level $hold]
-        puts [format "ramp%d: level %.3f V held %.5f V" $code $level $hold]
-    }
-    foreach level $delayLevels {
-        set name delay[format %.0f [expr {$level * 1e3}]]
-        dict set waves $name [list $delayCode $level [convert $name $delayCode s_sig $level]]
     }
     lassign [followers] fsig framp margin
     puts [format "follower current sources: least saturation margin %.1f mV (%s)" [expr {[lindex $margin 1] * 1e3}] [lindex $margin 0]]
+    replica_settling $settling $framp $release
+
+    # Delay over the span at one code, and at code 0 at the zero level for the offset
+    set runs [list low250 0 $zeroLevel]
+    foreach level $delayLevels {
+        lappend runs delay[format %.0f [expr {$level * 1e3}]] $delayCode $level
+    }
+    set waves [dict create]
+    set held {}
+    foreach {name code level} $runs {
+        set wave [delay_run $name $code $level $ramps [follower_path $fsig {}] $framp]
+        dict set waves $name [list $code $level $wave]
+        if {$code == $delayCode} {
+            set times [::lulwilk::wave::column $wave time]
+            set hold [::lulwilk::curve::interpolate [lmap t $times v [::lulwilk::wave::column $wave v(xch.vhold)] {list $t $v}] $release]
+            lappend held [list $level $hold]
+            puts [format "%s: level %.3f V held %.5f V" $name $level $hold]
+        }
+    }
 
     # Signal path from the input level through the hold step
+    set path [follower_path $fsig $held]
+    lassign [comparator $waves $release $path $framp] delays offset
+    puts [format "comparator offset %.3f mV" [expr {$offset * 1e3}]]
+    return [dict create reset $resetLevel wake $wake step $rampStep ramps $ramps \
+        signal $path replica $framp delay $delays offset $offset margin [lindex $margin 1]]
+}
+
+# Signal path from the input level to the followed sample, through the held levels
+# {level hold} where there are any, else the follower's curve alone
+proc ::lulwilk::channel::follower_path {fsig held} {
+    if {[llength $held] == 0} {
+        return $fsig
+    }
     set path {}
     foreach point [lsort -real -index 0 $held] {
         lassign $point level hold
@@ -384,11 +518,32 @@ proc ::lulwilk::channel::characterise {} {
             lappend path [list $level [::lulwilk::curve::interpolate $fsig $hold]]
         }
     }
-    set path [extend $path $fsig]
-    lassign [comparator $waves $release $path $framp] delays offset
-    puts [format "comparator offset %.3f mV" [expr {$offset * 1e3}]]
-    return [dict create reset $resetLevel wake $wake step $rampStep ramps $ramps \
-        signal $path replica $framp delay $delays offset $offset margin [lindex $margin 1] checks $checks]
+    if {[llength $path] < 2} {
+        error "fewer than two held levels lie on the follower's curve"
+    }
+    return [extend $path $fsig]
+}
+
+# How far the followed ramp lags its static curve after release, which the model
+# leaves out: printed at 40 counts, where the zero level is met, and the most from
+# there to 100 counts
+proc ::lulwilk::channel::replica_settling {wave replica release} {
+    variable period
+    set times [::lulwilk::wave::column $wave time]
+    set ramp [lmap t $times v [::lulwilk::wave::column $wave v(xch.ramp)] {list $t $v}]
+    set followed [lmap t $times v [::lulwilk::wave::column $wave v(xch.vf_ramp)] {list $t $v}]
+    set worst 0.0
+    foreach count {40 50 60 70 80 90 100} {
+        set time [expr {$release + $count * $period}]
+        set lag [expr {[::lulwilk::curve::interpolate $replica [::lulwilk::curve::interpolate $ramp $time]] - \
+            [::lulwilk::curve::interpolate $followed $time]}]
+        if {$count == 40} {
+            set first $lag
+        }
+        set worst [expr {max($worst, abs($lag))}]
+    }
+    puts [format "replica settling: followed ramp %.3f mV below its static curve at 40 counts, at most %.3f mV from 40 to 100" \
+        [expr {$first * 1e3}] [expr {$worst * 1e3}]]
 }
 
 # A ramp on the model's grid, from its release to the end of the record
@@ -447,7 +602,7 @@ proc ::lulwilk::channel::extend {path fsig} {
 # port, then triggers once. select is 0 for the signal, 1 for the zero level and 2
 # for the reference. The trigger rises at trigger (on a 4 ns boundary), so the
 # controller takes it 2 ns later.
-proc ::lulwilk::channel::cosim_deck {code zeroWord pedestal select level trigger {image ./lw_cosim.vvp}} {
+proc ::lulwilk::channel::cosim_deck {code zeroWord pedestal select level trigger {window {}} {image ./lw_cosim.vvp}} {
     variable wake
     variable holdCycles
     variable resultCycles
@@ -498,9 +653,16 @@ proc ::lulwilk::channel::cosim_deck {code zeroWord pedestal select level trigger
         "+ \[[join $digital { }]\] in_bridge" \
         "" \
         [instance] \
+        [expr {$window eq "" ? "" : [grid $window]}] \
         "" \
         [word_reader $done $asleep $trigger] \
         ".end"] \n]
+}
+
+# Release of the ramp in a whole-channel conversion triggered at trigger
+proc ::lulwilk::channel::cosim_release {trigger} {
+    variable period
+    return [expr {$trigger + $period / 2 + [release_time]}]
 }
 
 # The controller in d_cosim with its reset, and its bridges into the channel's buffers.
@@ -569,6 +731,9 @@ proc ::lulwilk::channel::word_reader {done asleep trigger} {
         ".control" \
         "save v(done) v(ovf) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(cmp) v(pd) v(vdda) i(VDDA)" \
         "tran $::lulwilk::channel::step [ns $stop]" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "wrdata comparator.dat v(cmp)" \
         {*}$measures \
         "meas tran sleep_current avg i(VDDA) from=[ns $asleep] to=[ns $trigger]" \
         "let pd_start = v(pd)\[0\] / v(vdda)\[0\]" \
@@ -628,18 +793,29 @@ proc ::lulwilk::channel::outcome {name text} {
         sleep_current [expr {-[dict get $values sleep_current]}]]
 }
 
-# Run one whole-channel conversion and return its outcome
-proc ::lulwilk::channel::cosim {name code zeroWord pedestal select level {trigger 100e-9}} {
+# Run one whole-channel conversion and return its outcome. predicted is the
+# model's raw count, around which the transient steps finely; an empty one, for a
+# conversion that the model overflows, steps at the coarse step throughout.
+proc ::lulwilk::channel::cosim {name code zeroWord pedestal select level predicted {trigger 100e-9}} {
     variable root
     lassign [::lulwilk::spice::inputs] header netlist folder
     set compiled [file join $root build rtl lw_cosim.vvp]
     if {![file readable $compiled]} {
         error "the compiled controller $compiled is missing: run make"
     }
-    file delete [file join $folder lw_cosim.vvp]
+    file delete [file join $folder lw_cosim.vvp] [file join $folder comparator.dat]
     file link -symbolic [file join $folder lw_cosim.vvp] $compiled
-    set text [::lulwilk::spice::run $folder $name [cosim_deck $code $zeroWord $pedestal $select $level $trigger]]
+    set release [cosim_release $trigger]
+    set window [expr {$predicted eq "" ? "" : [count_window $release $pedestal $predicted]}]
+    set text [::lulwilk::spice::run $folder $name [cosim_deck $code $zeroWord $pedestal $select $level $trigger $window]]
     set found [outcome $name $text]
+    set edge [edge [::lulwilk::wave::read [file join $folder comparator.dat]] $release]
+    if {$window ne ""} {
+        check_window $name $edge $window
+    } elseif {$edge ne "none"} {
+        error "$name: the comparator fired where the model predicts an overflow, so its edge was not stepped finely"
+    }
+    dict set found edge $edge
     set cpu [regexp -inline {Total analysis time \(seconds\) = ([0-9.]+)} $text]
     puts [format "%s: raw %d result %d ovf %d, %.3f uA asleep (%s s of analysis)" $name [dict get $found raw] \
         [dict get $found result] [dict get $found ovf] [expr {[dict get $found sleep_current] * 1e6}] [lindex $cpu 1]]
@@ -774,17 +950,6 @@ proc ::lulwilk::channel::calibrate {{levels {}}} {
     set parameters [characterise]
     set path [::lulwilk::model::write [file join $folder channel.params] $parameters]
 
-    # Check the model against the characterisation's own ramp conversions
-    set worst 0
-    foreach check [dict get $parameters checks] {
-        lassign $check code level count
-        set found [::lulwilk::model::run $folder check$code $path [dict create trim $code pedestal 0 zero 0 levels [list $level]]]
-        set model [lindex [dict get $found conversions] 0 1]
-        puts "ramp$code: $level V counts $count on transistors, $model on the model"
-        set worst [expr {max($worst, abs($model - $count))}]
-    }
-    dict set parameters check $worst
-
     set found [::lulwilk::model::run $folder calibration $path [dict create levels $levels]]
     puts "model calibration kept code [dict get $found code], pedestal [dict get $found pedestal], ZERO [dict get $found zero]"
     return [dict merge $found [dict create parameters $parameters path $path]]
@@ -799,7 +964,6 @@ proc ::lulwilk::channel::report {calibration} {
     }
     puts [format "wake_model_us = %.3f" [expr {[dict get $parameters wake] * 1e6}]]
     puts [format "comp_offset_mv = %.3f" [expr {[dict get $parameters offset] * 1e3}]]
-    puts "model_check_lsb = [dict get $parameters check]"
     puts [format "follower_margin_mv = %.1f" [expr {[dict get $parameters margin] * 1e3}]]
     puts [format "comp_delay_ns = %.2f" [expr {[lindex [::lulwilk::wave::worst $delays max] 1] * 1e9}]]
 }
