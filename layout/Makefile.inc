@@ -19,6 +19,8 @@ $(LW_LAYOUT_BUILD)/lw_ramp.gds: layout/lw_ramp.tcl layout/Makefile.inc
 	grep "^lw_ramp:" $(@D)/magic.log
 	grep -q "^lw_ramp: wrote" $(@D)/magic.log
 
+$(LW_LAYOUT_BUILD)/lw_ramp.lef: $(LW_LAYOUT_BUILD)/lw_ramp.gds
+
 # Extract it through signoff, then merge its parallel units for simulation
 $(LW_LAYOUT_BUILD)/lw_ramp.merged.spice: $(LW_LAYOUT_BUILD)/lw_ramp.gds layout/merge_units.tcl tcl/lulwilk/netlist.tcl
 	$(SIGNOFF) extract signoff/lw_ramp.toml lw_ramp --out $(LW_LAYOUT_BUILD)/extract --to $(LW_LAYOUT_BUILD)

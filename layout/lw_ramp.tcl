@@ -534,5 +534,6 @@ select top cell
 puts "lw_ramp: outline [box values] in internal units of 5 nm"
 save lw_ramp
 gds write lw_ramp.gds
-puts "lw_ramp: wrote $out/lw_ramp.gds"
+lef write lw_ramp.lef
+puts "lw_ramp: wrote $out/lw_ramp.gds and $out/lw_ramp.lef"
 quit -noprompt

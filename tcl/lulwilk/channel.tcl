@@ -610,7 +610,7 @@ proc ::lulwilk::channel::cosim_deck {code zeroWord pedestal select level trigger
     set taken [expr {$trigger + $period / 2}]
     set cycles [expr {$pedestal + $::lulwilk::count::window + $resultCycles}]
     set done [expr {$taken + $wake + $holdCycles * $period + $cycles * $period}]
-    set asleep [expr {max(0.0, $trigger - 100e-9)}]
+    set asleep [asleep_from $trigger]
     set trigRise [ns $trigger]
     set trigFall [ns [expr {$trigger + 40e-9}]]
     set inputs [list d_rst_n d_trig d_sel1 d_sel0 d_low d_cmp d_write_trim]
@@ -657,6 +657,11 @@ proc ::lulwilk::channel::cosim_deck {code zeroWord pedestal select level trigger
         "" \
         [word_reader $done $asleep $trigger] \
         ".end"] \n]
+}
+
+# Start of the 100 ns before the trigger over which the VDDA current is averaged
+proc ::lulwilk::channel::asleep_from {trigger} {
+    return [expr {max(0.0, $trigger - 100e-9)}]
 }
 
 # Release of the ramp in a whole-channel conversion triggered at trigger
@@ -817,8 +822,14 @@ proc ::lulwilk::channel::cosim {name code zeroWord pedestal select level predict
     }
     dict set found edge $edge
     set cpu [regexp -inline {Total analysis time \(seconds\) = ([0-9.]+)} $text]
-    puts [format "%s: raw %d result %d ovf %d, %.3f uA asleep (%s s of analysis)" $name [dict get $found raw] \
-        [dict get $found result] [dict get $found ovf] [expr {[dict get $found sleep_current] * 1e6}] [lindex $cpu 1]]
+
+    # Name the window of the VDDA current before the trigger, which holds the register
+    # writes (60 to 88 ns) when the trigger comes early
+    set asleep [asleep_from $trigger]
+    set writes [expr {$asleep < 88e-9 ? ", register writes included" : ""}]
+    puts [format "%s: raw %d result %d ovf %d, VDDA %.3f uA from %.0f to %.0f ns%s (%s s of analysis)" $name \
+        [dict get $found raw] [dict get $found result] [dict get $found ovf] [expr {[dict get $found sleep_current] * 1e6}] \
+        [expr {$asleep * 1e9}] [expr {$trigger * 1e9}] $writes [lindex $cpu 1]]
     return $found
 }
 
