@@ -7,7 +7,7 @@ lulwilk input noise estimate
 VDD VDDA 0 {vdd}
 VPD PD 0 0
 
-* bias; its slope output feeds the hold stage's follower, a load only
+* bias; its slope output feeds the hold stage's followers, a load only
 XBIAS VDDA 0 PD IBS IBR IBC IBH lw_bias
 
 * hold: signal gate on, 5 kOhm source, follower load
@@ -19,13 +19,14 @@ VRH SRCR 0 0.70
 RRH SRCR REFH 5k
 VSEL SEL 0 {vdd}
 XSH VDDA 0 SIGH ZEROH REFH SEL 0 0 HOLDH lw_sample
-XFH VDDA 0 PD IBH HOLDH FH lw_follower
+VRH2 SRCRH 0 0.5
+RRH2 SRCRH RAMPH 1k
+XFH VDDA 0 PD IBH IBH HOLDH RAMPH FH FRH lw_follower_pair
 
 * readout: both followers at one level, comparator at its trip point
 VINS INS 0 dc 0.5 ac 1
 VINR INR 0 dc 0.5
-XFS VDDA 0 PD IBS INS FS lw_follower
-XFR VDDA 0 PD IBR INR FR lw_follower
+XF VDDA 0 PD IBS IBR INS INR FS FR lw_follower_pair
 XC VDDA 0 PD IBC FR FS CMP lw_comp
 XCB CMP 0 0 VDDA VDDA CMPB sky130_fd_sc_hd__buf_2
 
@@ -43,20 +44,7 @@ setplot noise1
 let gain = onoise_spectrum[0]/inoise_spectrum[0]
 setplot noise2
 let gain = noise1.gain
-let fsig2 = 0
-let framp2 = 0
-foreach dev xmf.msky130_fd_pr__pfet_01v8 xmc.msky130_fd_pr__pfet_01v8 xmb.msky130_fd_pr__pfet_01v8 xms.msky130_fd_pr__pfet_01v8 xmd.msky130_fd_pr__nfet_01v8 xpi1.msky130_fd_pr__pfet_01v8 xpi0.msky130_fd_pr__nfet_01v8
-  let fsig2 = fsig2 + onoise_total.m.xfs.$dev^2
-  let framp2 = framp2 + onoise_total.m.xfr.$dev^2
-end
-let comp2 = onoise_total^2 - fsig2 - framp2
-let noise_fsig_mv = 1000*sqrt(fsig2)/gain
-let noise_framp_mv = 1000*sqrt(framp2)/gain
-let noise_comp_mv = 1000*sqrt(comp2)/gain
 let readout_mv = 1000*onoise_total/gain
-set fsig = "$&noise_fsig_mv"
-set framp = "$&noise_framp_mv"
-set comp = "$&noise_comp_mv"
 set readout = "$&readout_mv"
 set gain = "$&gain"
 
@@ -69,9 +57,7 @@ let noise_mv = sqrt(noise_hold_mv^2 + $readout^2)
 echo "readout gain $gain"
 echo "estimate from .noise, integrated from 1 Hz"
 echo "noise_hold_mv = $&noise_hold_mv"
-echo "noise_fsig_mv = $fsig"
-echo "noise_framp_mv = $framp"
-echo "noise_comp_mv = $comp"
+echo "noise_readout_mv = $readout"
 echo "noise_mv = $&noise_mv"
 .endc
 .end

@@ -8,9 +8,8 @@ VDDD vddd 0 {vdd}
 VMBIAS vdda a_bias 0
 VMSLOPE vdda a_slope 0
 VMSAMPLE vdda a_sample 0
-VMFSIG vdda a_fsig 0
+VMFOLLOW vdda a_follow 0
 VMRAMP vdda a_ramp 0
-VMFRAMP vdda a_framp 0
 VMCOMP vdda a_comp 0
 
 * bench levels through their source resistance
@@ -72,9 +71,8 @@ XBT6 t6 0 0 vddd vddd t6_b sky130_fd_sc_hd__buf_2
 XBIAS a_bias 0 pd_b ib_sig ib_ramp ib_cmp ib_ref lw_bias
 XSLOPE a_slope 0 pd_b ib_ref vref iref lw_slope
 XSAMPLE a_sample 0 vsig vzero vref s_sig_b s_zero_b s_ref_b vhold lw_sample
-XFSIG a_fsig 0 pd_b ib_sig vhold vf_sig lw_follower
+XFOLLOW a_follow 0 pd_b ib_sig ib_ramp vhold ramp vf_sig vf_ramp lw_follower_pair
 XRAMP a_ramp 0 pd_b iref t0_b t1_b t2_b t3_b t4_b t5_b t6_b rst_b vrst ramp lw_ramp
-XFRAMP a_framp 0 pd_b ib_ramp ramp vf_ramp lw_follower
 XCOMP a_comp 0 pd_b ib_cmp vf_ramp vf_sig cmp_a lw_comp
 XBCMP cmp_a 0 0 vddd vddd cmp sky130_fd_sc_hd__buf_2
 
@@ -94,7 +92,7 @@ CWIBREF ib_ref 0 20f
 CCMP cmp 0 5f
 
 .control
-save v(vdda) i(VDDA) i(VMBIAS) i(VMSLOPE) i(VMSAMPLE) i(VMFSIG) i(VMRAMP) i(VMFRAMP) i(VMCOMP) v(done) v(trig) v(cmp)
+save v(vdda) i(VDDA) i(VMBIAS) i(VMSLOPE) i(VMSAMPLE) i(VMFOLLOW) i(VMRAMP) i(VMCOMP) v(done) v(trig) v(cmp)
 tran 5n 5.9u
 
 * find the awake window, from the trigger to done
@@ -107,17 +105,15 @@ meas tran supply avg v(vdda) from=$&trigger_at to=$&done_at
 meas tran ibias avg i(VMBIAS) from=$&trigger_at to=$&done_at
 meas tran islope avg i(VMSLOPE) from=$&trigger_at to=$&done_at
 meas tran isample avg i(VMSAMPLE) from=$&trigger_at to=$&done_at
-meas tran ifsig avg i(VMFSIG) from=$&trigger_at to=$&done_at
+meas tran ifollow avg i(VMFOLLOW) from=$&trigger_at to=$&done_at
 meas tran iramp avg i(VMRAMP) from=$&trigger_at to=$&done_at
-meas tran iframp avg i(VMFRAMP) from=$&trigger_at to=$&done_at
 meas tran icomp avg i(VMCOMP) from=$&trigger_at to=$&done_at
 let power = -idd * supply * 1e3
 let bias = ibias * 1e6
 let slope = islope * 1e6
 let sample = isample * 1e6
-let fsig = ifsig * 1e6
+let follow = ifollow * 1e6
 let ramp = iramp * 1e6
-let framp = iframp * 1e6
 let comp = icomp * 1e6
 let trigger_us = trigger_at * 1e6
 let done_us = done_at * 1e6
@@ -125,9 +121,8 @@ echo "power_mw = $&power"
 echo "bias_ua = $&bias"
 echo "slope_ua = $&slope"
 echo "sample_ua = $&sample"
-echo "follower_sig_ua = $&fsig"
+echo "followers_ua = $&follow"
 echo "ramp_ua = $&ramp"
-echo "follower_ramp_ua = $&framp"
 echo "comp_ua = $&comp"
 echo "trigger_us = $&trigger_us"
 echo "done_us = $&done_us"

@@ -19,13 +19,12 @@ XBT6 T6 VSS VSS VDDD VDDD t6_b sky130_fd_sc_hd__buf_2
 XBIAS VDDA VSS pd_b ib_sig ib_ramp ib_cmp ib_ref lw_bias
 XSLOPE VDDA VSS pd_b ib_ref VREF iref lw_slope
 
-* held sample and its follower
+* held sample and ramp
 XSAMPLE VDDA VSS VSIG VZERO VREF s_sig_b s_zero_b s_ref_b vhold lw_sample
-XFSIG VDDA VSS pd_b ib_sig vhold vf_sig lw_follower
-
-* ramp and its replica follower
 XRAMP VDDA VSS pd_b iref t0_b t1_b t2_b t3_b t4_b t5_b t6_b rst_b VRST ramp lw_ramp
-XFRAMP VDDA VSS pd_b ib_ramp ramp vf_ramp lw_follower
+
+* signal and replica followers
+XFOLLOW VDDA VSS pd_b ib_sig ib_ramp vhold ramp vf_sig vf_ramp lw_follower_pair
 
 * comparator and its return buffer
 XCOMP VDDA VSS pd_b ib_cmp vf_ramp vf_sig cmp_a lw_comp

@@ -371,3 +371,9 @@ test superpose-code {code 5 adds bits 0 and 2 alone} {
 test superpose-top {code 127 adds every bit} {
     format %.6f [lindex [::lulwilk::channel::superpose $bitRamps 127] end]
 } 0.003381
+
+test delay-run-no-meeting {a followed ramp that starts above the followed level gives no delay run} -setup {
+    set output [::tcltest::outputChannel]
+} -body {
+    ::lulwilk::channel::delay_run delay250 127 0.25 {} {{0.2 0.6} {0.9 1.3}} {{0.2 0.9} {0.9 1.6}}
+} -result {} -output "delay250: the followed ramp starts at 0.900 V, above the followed level 0.650 V, so there is no delay point\n"

@@ -13,8 +13,7 @@ rramp ramp_src ramp 1k
 * bias, both followers and the comparator, as in lw_channel
 xbias vdda 0 pd ib_sig ib_ramp ib_cmp ib_ref lw_bias
 xload_ref ib_ref ib_ref vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-xfsig vdda 0 pd ib_sig hold vf_sig lw_follower
-xframp vdda 0 pd ib_ramp ramp vf_ramp lw_follower
+xfollow vdda 0 pd ib_sig ib_ramp hold ramp vf_sig vf_ramp lw_follower_pair
 xcomp vdda 0 pd ib_cmp vf_ramp vf_sig cmp lw_comp
 xcmp_load cmp 0 0 vdda vdda cmp_out sky130_fd_sc_hd__buf_2
 

@@ -32,13 +32,11 @@ vsense_ref ib_ref ib_ref_slope 0
 xslope vdda 0 pd ib_ref_slope vref iref lw_slope
 xramp vdda 0 pd iref t0 t1 t2 t3 t4 t5 t6 rst vrst ramp lw_ramp
 
-* clients, each on a meter at its bias pin
-vsense_sig ib_sig_c ib_sig 0
-xfsig vdda 0 pd ib_sig_c vin vf_sig lw_follower
-vsense_ramp ib_ramp_c ib_ramp 0
-xframp vdda 0 pd ib_ramp_c ramp vf_ramp lw_follower
-vsense_cmp ib_cmp_c ib_cmp 0
-xcomp vdda 0 pd ib_cmp_c vf_ramp vf_sig cmp lw_comp
+* clients, each on a meter in its own supply, as in benches/wake.sp
+vsense_follow vdda vdda_follow 0
+xfollow vdda_follow 0 pd ib_sig ib_ramp vin ramp vf_sig vf_ramp lw_follower_pair
+vsense_cmp vdda vdda_cmp 0
+xcomp vdda_cmp 0 pd ib_cmp vf_ramp vf_sig cmp lw_comp
 xcmp_load cmp 0 0 vdda vdda cmp_out sky130_fd_sc_hd__buf_2
 
 * held level for the signal follower
@@ -47,7 +45,7 @@ rin vin_src vin 5k
 
 * Gear integration, because the trapezoidal rule rings on source currents at breakpoints
 .options method=gear
-.save i(vsense_sig) i(vsense_ramp) i(vsense_cmp) i(vsense_ref) i(vrst)
+.save i(vsense_follow) i(vsense_cmp) i(vsense_ref) i(vrst)
 
 .control
 set num_threads=1
@@ -56,12 +54,12 @@ tran 1n 6u 0 5n
 * write each current against time for doc/plots/wake.tcl
 set wr_singlescale
 set wr_vecnames
-wrdata wake_currents.dat i(vsense_sig) i(vsense_ramp) i(vsense_cmp) i(vsense_ref) i(vrst)
+wrdata wake_currents.dat i(vsense_follow) i(vsense_cmp) i(vsense_ref) i(vrst)
 
 * settle of each current to 1 % of its value at the end, from the PD edge
 let worst = 0
 let dead = 0
-foreach probe vsense_sig vsense_ramp vsense_cmp vsense_ref vrst
+foreach probe vsense_follow vsense_cmp vsense_ref vrst
   let current = abs(i($probe))
   let final = current[length(current)-1]
   let t = vecmax(time * (abs(current - final) gt 0.01*final)) - 1u

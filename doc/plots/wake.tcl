@@ -7,9 +7,8 @@ source [file join [file dirname [file normalize [info script]]] plot.tcl]
 set fall 1e-6
 set span 2.5e-6
 set probes {
-    i(vsense_sig)  {signal follower bias}
-    i(vsense_ramp) {replica follower bias}
-    i(vsense_cmp)  {comparator bias}
+    i(vsense_follow) {followers' supply}
+    i(vsense_cmp)  {comparator supply}
     i(vsense_ref)  {slope reference bias}
     i(vrst)        {ramp current}
 }
@@ -76,7 +75,7 @@ foreach {probe title} $probes {
 
 # Plot the whole rise above and the 1 % band below
 set data [::plot::data $blocks]
-set plots [join [lmap title $titles index {0 1 2 3 4} {
+set plots [join [lmap title $titles index {0 1 2 3} {
     format {'%s' index %d with lines linewidth 1.5 title '%s'} $data $index $title
 }] ", "]
 set right [expr {$span * 1e6}]

@@ -13,7 +13,7 @@ namespace eval ::lulwilk::channel {
     variable resetLevel 0.23
     variable step 5n
     variable probes {v(xch.ramp) v(xch.vhold) v(xch.vf_sig) v(xch.vf_ramp) v(cmp)}
-    variable followerSources {xfsig xframp}
+    variable followerSources {signal v(xch.vf_sig) replica v(xch.vf_ramp)}
     variable delayCode 127
     variable delayLevels {0.25 0.32 0.39 0.46 0.53 0.60 0.67 0.74}
     variable approach 0.06
@@ -307,14 +307,16 @@ proc ::lulwilk::channel::comparator {waves release signal replica} {
     }
 
     # Offset from the two slopes at the zero level
-    foreach name {low250 delay250} {
-        if {![dict exists $points $name]} {
-            error "no $name run, so the offset cannot be taken"
-        }
+    # A channel whose followed ramp starts above the followed zero level has no
+    # meeting there, so its offset is taken as zero and said so.
+    if {[dict exists $points low250] && [dict exists $points delay250]} {
+        lassign [dict get $points low250] lowCode lowLevel lowCommon lowDelay lowSlope
+        lassign [dict get $points delay250] highCode highLevel highCommon highDelay highSlope
+        set offset [expr {($lowDelay - $highDelay) / (1.0 / $lowSlope - 1.0 / $highSlope)}]
+    } else {
+        puts "no offset: the zero level has no meeting at code 0 or at code $delayCode, so the offset is taken as 0"
+        set offset 0.0
     }
-    lassign [dict get $points low250] lowCode lowLevel lowCommon lowDelay lowSlope
-    lassign [dict get $points delay250] highCode highLevel highCommon highDelay highSlope
-    set offset [expr {($lowDelay - $highDelay) / (1.0 / $lowSlope - 1.0 / $highSlope)}]
 
     # Delay at the top code less its offset part
     set curve {}
@@ -335,13 +337,7 @@ proc ::lulwilk::channel::comparator {waves release signal replica} {
 # make every point a gmin-stepping search.
 proc ::lulwilk::channel::follower_deck {dataPath} {
     variable wake
-    variable followerSources
-    set vectors {v(xch.vhold) v(xch.vf_sig) v(xch.ramp) v(xch.vf_ramp)}
-    foreach follower $followerSources {
-        foreach parameter {vds vdsat} {
-            lappend vectors "@m.xch.$follower.xmc.msky130_fd_pr__pfet_01v8\[$parameter\]"
-        }
-    }
+    set vectors {v(xch.vhold) v(xch.vf_sig) v(xch.ramp) v(xch.vf_ramp) v(vdda)}
     set sweep "PWL(0 0.22 [format %.1fn [expr {$wake * 1e9}]] 0.22 [format %.1fn [expr {($wake + 6e-6) * 1e9}]] 0.81)"
     return [join [list \
         [preamble "follower transfer curves" $sweep] \
@@ -365,8 +361,9 @@ proc ::lulwilk::channel::follower_deck {dataPath} {
         ".end"] \n]
 }
 
-# Curves {in out} of both followers from 0.23 to 0.80 V, and the least
-# saturation margin (|Vds| less Vdsat) of their current sources over the sweep
+# Curves {in out} of both followers from 0.23 to 0.80 V, and the least headroom
+# (VDDA less the output) of their current sources over the sweep. The sources
+# are drawn, so their Vdsat cannot be probed; they need about 64 mV at ss_cold.
 proc ::lulwilk::channel::followers {} {
     variable wake
     variable followerSources
@@ -392,15 +389,14 @@ proc ::lulwilk::channel::followers {} {
         lappend curves $curve
     }
 
-    # Current sources' margin
+    # Current sources' headroom
     set margins [dict create]
-    foreach follower $followerSources {
-        set vds [::lulwilk::wave::column $wave "@m.xch.$follower.xmc.msky130_fd_pr__pfet_01v8\[vds\]"]
-        set vdsat [::lulwilk::wave::column $wave "@m.xch.$follower.xmc.msky130_fd_pr__pfet_01v8\[vdsat\]"]
+    set supply [::lulwilk::wave::column $wave v(vdda)]
+    foreach {follower output} $followerSources {
         set least Inf
-        foreach time $times drain $vds saturation $vdsat {
+        foreach time $times top $supply level [::lulwilk::wave::column $wave $output] {
             if {$time >= $wake + 50e-9} {
-                set least [expr {min($least, abs($drain) - $saturation)}]
+                set least [expr {min($least, $top - $level)}]
             }
         }
         dict set margins $follower $least
@@ -424,13 +420,20 @@ proc ::lulwilk::channel::superpose {ramps code} {
 # Delay run at one code and held level: the ramp is released approach below the
 # level at which the static curves put the meeting, so the replica has settled
 # when it gets there, and the transient steps finely around the predicted meeting.
-# Returns the wave and its fine-step window.
+# Returns the wave, or nothing where the followed ramp starts above the followed
+# level at the bottom of its sweep, so that the two never meet.
 proc ::lulwilk::channel::delay_run {name code level ramps signal replica} {
     variable approach
     variable resetLevel
     variable rampStep
     set release [release_time]
-    set trip [::lulwilk::curve::invert $replica [::lulwilk::curve::interpolate $signal $level]]
+    set common [::lulwilk::curve::interpolate $signal $level]
+    if {$common < [lindex $replica 0 1]} {
+        puts [format "%s: the followed ramp starts at %.3f V, above the followed level %.3f V, so there is no delay point" \
+            $name [lindex $replica 0 1] $common]
+        return {}
+    }
+    set trip [::lulwilk::curve::invert $replica $common]
     set reset [expr {$trip - $approach}]
     set ramp [superpose $ramps $code]
     set index [lsearch -bisect -real [lmap value $ramp {expr {$value - $resetLevel}}] $approach]
@@ -476,7 +479,7 @@ proc ::lulwilk::channel::characterise {} {
         }
     }
     lassign [followers] fsig framp margin
-    puts [format "follower current sources: least saturation margin %.1f mV (%s)" [expr {[lindex $margin 1] * 1e3}] [lindex $margin 0]]
+    puts [format "follower current sources: least headroom %.1f mV (%s)" [expr {[lindex $margin 1] * 1e3}] [lindex $margin 0]]
     replica_settling $settling $framp $release
 
     # Delay over the span at one code, and at code 0 at the zero level for the offset
@@ -488,6 +491,9 @@ proc ::lulwilk::channel::characterise {} {
     set held {}
     foreach {name code level} $runs {
         set wave [delay_run $name $code $level $ramps [follower_path $fsig {}] $framp]
+        if {$wave eq ""} {
+            continue
+        }
         dict set waves $name [list $code $level $wave]
         if {$code == $delayCode} {
             set times [::lulwilk::wave::column $wave time]
@@ -975,6 +981,8 @@ proc ::lulwilk::channel::report {calibration} {
     }
     puts [format "wake_model_us = %.3f" [expr {[dict get $parameters wake] * 1e6}]]
     puts [format "comp_offset_mv = %.3f" [expr {[dict get $parameters offset] * 1e3}]]
-    puts [format "follower_margin_mv = %.1f" [expr {[dict get $parameters margin] * 1e3}]]
+    puts [format "follower_headroom_mv = %.1f" [expr {[dict get $parameters margin] * 1e3}]]
     puts [format "comp_delay_ns = %.2f" [expr {[lindex [::lulwilk::wave::worst $delays max] 1] * 1e9}]]
+    puts [format "comp_delay_change_ns = %.2f" [expr {([lindex [::lulwilk::wave::worst $delays max] 1] - \
+        [lindex [::lulwilk::wave::worst $delays min] 1]) * 1e9}]]
 }

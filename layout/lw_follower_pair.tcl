@@ -1,0 +1,472 @@
+# lw_follower_pair layout
+
+# Work in the block's own folder, relative to the project root
+set work build/lw_follower_pair/magic
+set out ../../layout
+file mkdir $work build/layout
+cd $work
+puts "lw_follower_pair: drawing in $work"
+
+# Paint in integer nanometres on the 5 nm grid
+proc um {nm} { return [format "%.3fum" [expr {$nm / 1000.0}]] }
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc via1_at {x y} { rect via1 [expr {$x - 130}] [expr {$y - 130}] [expr {$x + 130}] [expr {$y + 130}] }
+
+# Metal and via sizes
+set landing 320
+set riser 320
+set riser_pitch 600
+set track 320
+set track_pitch 620
+set bus_pitch 640
+
+# Generate each device once from the kit's generators
+cellname rename (UNNAMED) lw_follower_pair_scratch
+load lw_follower_pair_scratch
+set devices [dict create]
+proc generate {key type args} {
+    global devices
+    set parameters [sky130::${type}_defaults]
+    dict set parameters guard 0
+    dict set parameters topc 1
+    dict set parameters botc 0
+    foreach {name value} $args { dict set parameters $name $value }
+    box 0um 0um 0um 0um
+    magic::gencell sky130::$type $key {*}$parameters
+    dict set devices $key cell [instance list celldef $key]
+}
+
+# Four real fingers of a follower and a dummy finger at each end
+generate follow sky130_fd_pr__pfet_01v8 w 12.5 l 0.2 nf 6
+generate source sky130_fd_pr__pfet_01v8 w 12 l 3
+generate p_min sky130_fd_pr__pfet_01v8 w 1 l 0.15
+generate n_min sky130_fd_pr__nfet_01v8 w 0.42 l 0.15
+writeall force
+
+# Read the terminal pads and outline of each generated cell
+proc read_mag {file} {
+    set layers [dict create]
+    set layer ""
+    set handle [open $file]
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            dict lappend layers $layer [list [expr {$x1 * 5}] [expr {$y1 * 5}] [expr {$x2 * 5}] [expr {$y2 * 5}]]
+        }
+    }
+    close $handle
+    return $layers
+}
+
+proc overlaps {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    return [expr {$ax1 < $bx2 && $bx1 < $ax2 && $ay1 < $by2 && $by1 < $ay2}]
+}
+
+dict for {key info} $devices {
+    set layers [read_mag [dict get $info cell].mag]
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    dict for {layer rects} $layers {
+        if {$layer in {checkpaint properties end}} { continue }
+        foreach r $rects {
+            lassign $r a b c d
+            set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
+            set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
+        }
+    }
+    dict set devices $key outline [list $x1 $y1 $x2 $y2]
+    set gates {}
+    set pads {}
+    foreach r [dict get $layers viali] {
+        lassign $r a b c d
+        if {[lsearch -exact [lmap p [dict get $layers polycont] {overlaps $p $r}] 1] >= 0} {
+            lappend gates [list [expr {$a - 60}] [expr {$b - 30}] [expr {$c + 60}] [expr {$d + 30}]]
+        } else {
+            lappend pads [list [expr {$a - 30}] [expr {$b - 60}] [expr {$c + 30}] [expr {$d + 60}]]
+        }
+    }
+    dict set devices $key gates [lsort -real -index 0 $gates]
+    dict set devices $key pads [lsort -real -index 0 $pads]
+}
+
+# Clear the scratch cell
+foreach key [dict keys $devices] {
+    select cell $key
+    delete
+}
+
+# Build the top cell
+cellname rename lw_follower_pair_scratch lw_follower_pair
+load lw_follower_pair
+
+proc place {key x y} {
+    global devices
+    box [um $x] [um $y] [um $x] [um $y]
+    getcell [dict get $devices $key cell] child 0 0
+}
+
+proc shift {r dx dy} {
+    lassign $r a b c d
+    return [list [expr {$a + $dx}] [expr {$b + $dy}] [expr {$c + $dx}] [expr {$d + $dy}]]
+}
+
+proc center {r} {
+    lassign $r a b c d
+    return [expr {($a + $c) / 2 / 5 * 5}]
+}
+
+# Bus field on the left, one metal2 line a net
+set bus_list {VSS VDDA PD PDB IB_SIG IB_RAMP IN_SIG OUT_SIG OUT_RAMP IN_RAMP}
+set bus_x [dict create]
+set x 1000
+foreach net $bus_list {
+    dict set bus_x $net $x
+    incr x $bus_pitch
+}
+set row_start [expr {$x + 2000}]
+set bus_reach [dict create]
+
+# Run a metal1 track from its bus to x2
+proc track_to_bus {net y x2} {
+    global bus_x bus_reach track
+    set xb [dict get $bus_x $net]
+    rect metal1 [expr {$xb - 160}] $y $x2 [expr {$y + $track}]
+    via1_at $xb [expr {$y + $track / 2}]
+    dict lappend bus_reach $net $y [expr {$y + $track}]
+}
+
+# Draw a tap strip with its contact row, its metal1 run to the tap net's bus
+proc tap {kind x1 x2 y net} {
+    global bus_x bus_reach
+    if {$kind eq "n"} { set diff psd; set contact psc } else { set diff nsd; set contact nsc }
+    rect $diff $x1 $y $x2 [expr {$y + 600}]
+    rect $contact [expr {$x1 + 200}] [expr {$y + 215}] [expr {$x2 - 200}] [expr {$y + 385}]
+    rect locali [expr {$x1 + 100}] [expr {$y + 135}] [expr {$x2 - 100}] [expr {$y + 465}]
+    rect mcon [expr {$x1 + 200}] [expr {$y + 215}] [expr {$x2 - 200}] [expr {$y + 385}]
+    set xb [dict get $bus_x $net]
+    rect metal1 [expr {$xb - 160}] [expr {$y + 120}] $x2 [expr {$y + 480}]
+    via1_at $xb [expr {$y + 300}]
+    dict lappend bus_reach $net [expr {$y + 120}] [expr {$y + 480}]
+}
+
+# Draw a row of single-finger devices on a tap strip, every other terminal carried up
+# on metal2 to its metal1 track (items are {key source drain gate dummy}, tracks listed
+# from the bottom)
+proc row {kind y items gap tapnet tracks} {
+    global devices row_start riser_pitch landing riser track track_pitch
+    set x $row_start
+    set placed {}
+    set top 0
+    foreach item $items {
+        lassign $item key source drain gate dummy
+        lassign [dict get $devices $key outline] ox1 oy1 ox2 oy2
+        set dx [expr {$x - $ox1}]
+        set dy [expr {$y + 900 - $oy1}]
+        place $key $dx $dy
+        lappend placed [list $key $dx $dy $source $drain $gate $dummy]
+        set top [expr {max($top, $dy + $oy2)}]
+        set x [expr {$dx + $ox2 + $gap}]
+    }
+    set row_end [expr {$x - $gap}]
+
+    # Collect terminals, dropping the tap net's pads into the tap strip
+    set terminals {}
+    foreach device $placed {
+        lassign $device key dx dy source drain gate dummy
+        set pads [lmap p [dict get $devices $key pads] {shift $p $dx $dy}]
+        set gate_pad [shift [lindex [dict get $devices $key gates] 0] $dx $dy]
+        foreach pad $pads net [list $source $drain] {
+            lassign $pad a b c d
+            if {$net eq $tapnet} {
+                rect metal1 $a [expr {$y + 300}] $c $d
+            } else {
+                lappend terminals [list [center $pad] pad $pad $net]
+            }
+        }
+        if {$dummy} {
+            # tie a dummy's gate to its own source
+            lassign [lindex $pads 0] a b c d
+            lassign $gate_pad ga gb gc gd
+            rect metal1 $a $b [expr {$ga + 200}] $gd
+            continue
+        }
+        lappend terminals [list [center $gate_pad] gate $gate_pad $gate]
+    }
+
+    # Place risers left to right
+    set terminals [lsort -integer -index 0 $terminals]
+    set last -1000000
+    set assigned {}
+    foreach terminal $terminals {
+        set rx [expr {max([lindex $terminal 0], $last + $riser_pitch)}]
+        set last $rx
+        lappend assigned [linsert $terminal 0 $rx]
+    }
+
+    # Stack the tracks above the tallest device
+    set ty [expr {$top + 600}]
+    set track_y [dict create]
+    foreach net $tracks {
+        dict set track_y $net $ty
+        incr ty $track_pitch
+    }
+
+    # Draw landings, vias and risers
+    set half [expr {$landing / 2}]
+    set reach [dict create]
+    foreach terminal $assigned {
+        lassign $terminal rx desired what pad net
+        lassign $pad a b c d
+        if {$what eq "pad"} {
+            set ly [expr {$d - $landing}]
+            rect metal1 [expr {min($a, $rx - $half)}] $ly [expr {max($c, $rx + $half)}] $d
+        } else {
+            set ly $b
+            rect metal1 [expr {min($a, $rx - $half)}] $b [expr {max($c, $rx + $half)}] $d
+            rect metal1 [expr {$rx - $half}] $b [expr {$rx + $half}] [expr {$b + $landing}]
+        }
+        set tyn [dict get $track_y $net]
+        via1_at $rx [expr {$ly + 160}]
+        rect metal2 [expr {$rx - $riser / 2}] $ly [expr {$rx + $riser / 2}] [expr {$tyn + $track}]
+        via1_at $rx [expr {$tyn + 160}]
+        dict set reach $net $rx
+    }
+
+    # Draw the tap and the tracks
+    tap $kind [expr {$row_start - 400}] [expr {$row_end + 400}] $y $tapnet
+    dict for {net tyn} $track_y {
+        track_to_bus $net $tyn [expr {[dict get $reach $net] + 160}]
+    }
+    return [list $ty $row_end]
+}
+
+# Power-down switches and inverter, NMOS, at the bottom
+set items {
+    {n_min VSS OUT_SIG PD 0}
+    {n_min VSS PDB PD 0}
+    {n_min VSS OUT_RAMP PD 0}
+}
+lassign [row n 0 $items 1200 VSS {PD OUT_SIG OUT_RAMP PDB}] y
+
+# Follower groups
+# Each follower's body is its own source, so each needs a well of its own, and the two
+# cannot share one row of fingers. They are interleaved a well group at a time instead,
+# A | B | B | A with the groups of each follower joined on metal, which keeps the signal
+# and replica fingers on one centroid. The replica's two groups get wells of their own
+# too, so both outputs carry the same well and tap, mirrored about the centre.
+set groups {{SIG left} {RAMP left} {RAMP right} {SIG right}}
+set tap_width 600
+set tap_gap 250
+set well_gap 1800
+set straps {OUT_SIG 2500 VSS 0 OUT_RAMP -2500}
+
+# Tracks below, the nearer one for IN_RAMP
+set low_sig [expr {$y + 400}]
+set low_ramp [expr {$low_sig + $track_pitch}]
+set bottom_pad [lindex [dict get $devices follow gates] 0]
+set yc [expr {$low_ramp + $track + 600 + $landing - [lindex $bottom_pad 3]}]
+
+set key follow
+lassign [dict get $devices $key outline] ox1 oy1 ox2 oy2
+set x $row_start
+set bars {}
+foreach group $groups {
+    lassign $group side taps
+
+    # Place the device between its taps
+    set tap_x {}
+    if {"left" in $taps} {
+        lappend tap_x $x
+        set dx [expr {$x + $tap_width + $tap_gap - $ox1}]
+    } else {
+        set dx [expr {$x + $tap_gap - $ox1}]
+    }
+    place $key $dx $yc
+    set x_end [expr {$dx + $ox2 + $tap_gap}]
+    if {"right" in $taps} {
+        lappend tap_x $x_end
+        incr x_end $tap_width
+    }
+    set pads [lmap p [dict get $devices $key pads] {shift $p $dx $yc}]
+    set gates [lmap g [dict get $devices $key gates] {shift $g $dx $yc}]
+    lassign [lindex $pads 0] a diff_bottom c diff_top
+
+    # Draw the well and its taps, each tap tied to the source strap
+    set out_y [expr {$yc + [dict get $straps OUT_$side]}]
+    foreach tx $tap_x {
+        set tx2 [expr {$tx + $tap_width}]
+        rect nsd $tx $diff_bottom $tx2 $diff_top
+        rect nsc [expr {$tx + 215}] [expr {$diff_bottom + 200}] [expr {$tx + 385}] [expr {$diff_top - 200}]
+        rect locali [expr {$tx + 135}] [expr {$diff_bottom + 100}] [expr {$tx + 465}] [expr {$diff_top - 100}]
+        rect mcon [expr {$tx + 215}] [expr {$diff_bottom + 200}] [expr {$tx + 385}] [expr {$diff_top - 200}]
+        rect metal1 [expr {$tx + 120}] [expr {$diff_bottom + 100}] [expr {$tx + 480}] [expr {$diff_top - 100}]
+        via1_at [expr {$tx + 300}] $out_y
+    }
+    rect nwell [expr {$x - 200}] [expr {$yc + $oy1}] [expr {$x_end + 200}] [expr {$yc + $oy2}]
+
+    # Strips alternate source and drain, and both strips of each end finger are sources.
+    # A strip is narrower than a via, so each via gets a metal1 patch reaching past it.
+    set last [expr {[llength $pads] - 1}]
+    set index 0
+    foreach pad $pads {
+        set vy [expr {$index == 0 || $index == $last || $index % 2 == 1 ? $out_y : $yc}]
+        set vx [center $pad]
+        rect metal1 [expr {$vx - 130}] [expr {$vy - 160}] [expr {$vx + 130}] [expr {$vy + 160}]
+        via1_at $vx $vy
+        incr index
+    }
+
+    # Tie each dummy finger's gate to the two source strips beside it
+    foreach finger [list 0 [expr {$last - 1}]] {
+        lassign [lindex $gates $finger] ga gb gc gd
+        lassign [lindex $pads $finger] a b c d
+        lassign [lindex $pads [expr {$finger + 1}]] a2 b2 c2 d2
+        if {$gd < $yc} {
+            rect metal1 $a $gb $c2 [expr {$b + 200}]
+        } else {
+            rect metal1 $a [expr {$d - 200}] $c2 $gd
+        }
+    }
+
+    # Join the real fingers' gates in a bar above and a bar below
+    set above {}
+    set below {}
+    foreach g [lrange $gates 1 end-1] {
+        if {[lindex $g 1] > $yc} { lappend above $g } else { lappend below $g }
+    }
+    set bar_gates [list $above $below]
+    set bar_nets [list IN_$side IN_$side]
+    foreach bar $bar_gates net $bar_nets {
+        set x1 [lindex $bar 0 0]
+        set x2 [lindex $bar end 2]
+        if {[lindex $bar 0 1] > $yc} {
+            set y1 [lindex $bar 0 1]
+        } else {
+            set y1 [expr {[lindex $bar 0 3] - $landing}]
+        }
+        rect metal1 $x1 $y1 $x2 [expr {$y1 + $landing}]
+        lappend bars [list [expr {($x1 + $x2) / 2 / 5 * 5}] [expr {$y1 + $landing / 2}] $net]
+    }
+    set x [expr {$x_end + $well_gap}]
+}
+set block_end [expr {$x - $well_gap}]
+
+# Carry the straps on metal2 over every group, then on metal1 to the bus field
+set strap_start [expr {$row_start - 600}]
+dict for {net offset} $straps {
+    set sy [expr {$yc + $offset}]
+    rect metal2 [expr {$strap_start - 160}] [expr {$sy - 160}] $block_end [expr {$sy + 160}]
+    via1_at $strap_start $sy
+    track_to_bus $net [expr {$sy - 160}] [expr {$strap_start + 160}]
+}
+
+# Gate tracks above, the nearer one for IN_SIG
+set bar_top [tcl::mathfunc::max {*}[lmap bar $bars {lindex $bar 1}]]
+set high_sig [expr {$bar_top + $landing / 2 + 600}]
+set high_ramp [expr {$high_sig + $track_pitch}]
+set gate_tracks [dict create]
+foreach bar $bars {
+    lassign $bar bx by net
+    if {$by > $yc} {
+        set ty [expr {$net eq "IN_SIG" ? $high_sig : $high_ramp}]
+    } else {
+        set ty [expr {$net eq "IN_SIG" ? $low_sig : $low_ramp}]
+    }
+    via1_at $bx $by
+    rect metal2 [expr {$bx - 160}] [expr {min($by - 160, $ty)}] [expr {$bx + 160}] [expr {max($by + 160, $ty + $track)}]
+    via1_at $bx [expr {$ty + 160}]
+    dict set gate_tracks $ty $net
+}
+dict for {ty net} $gate_tracks {
+    set reach [lmap bar $bars {expr {[lindex $bar 2] eq $net ? [lindex $bar 0] : -1e9}}]
+    track_to_bus $net $ty [expr {int([tcl::mathfunc::max {*}$reach]) + 160}]
+}
+set y [expr {$high_ramp + $track}]
+
+# Current-source units
+# Rows 2 and 3 are rows 1 and 0 turned about the array's centre, so every group of
+# units shares the centre, and each row holds both sides' diodes and sources. Their
+# tracks are stacked in the reverse order, so both outputs see the same neighbours.
+set kinds {
+    BS {source VDDA IB_SIG IB_SIG 0}
+    CS {source VDDA OUT_SIG IB_SIG 0}
+    BR {source VDDA IB_RAMP IB_RAMP 0}
+    CR {source VDDA OUT_RAMP IB_RAMP 0}
+}
+set unit_rows {
+    {BS BR CS BS CR BR BS CS}
+    {CR BR BS CS BR CR BS BR}
+}
+lappend unit_rows [lreverse [lindex $unit_rows 1]] [lreverse [lindex $unit_rows 0]]
+
+# Check the deal against the schematic
+set tally [dict create]
+foreach units $unit_rows { foreach unit $units { dict incr tally $unit } }
+foreach {unit count} {BS 10 CS 6 BR 10 CR 6} {
+    if {[dict get $tally $unit] != $count} {
+        puts stderr "lw_follower_pair: $unit has [dict get $tally $unit] units, expected $count"
+        exit 1
+    }
+}
+puts "lw_follower_pair: current-source units dealt"
+
+set dummy {source VDDA VDDA VDDA 1}
+set well_bottom [expr {$y + 2000}]
+set y [expr {$y + 2000}]
+set well_right 0
+set tracks {IB_SIG OUT_SIG OUT_RAMP IB_RAMP}
+foreach units $unit_rows flip {0 0 1 1} {
+    set items [list $dummy]
+    foreach unit $units { lappend items [dict get $kinds $unit] }
+    lappend items $dummy
+    set order [expr {$flip ? [lreverse $tracks] : $tracks}]
+    lassign [row p [expr {$y + 400}] $items 400 VDDA $order] y row_end
+    set well_right [expr {max($well_right, $row_end)}]
+}
+
+# Power-down switches and inverter, PMOS, in the same well
+set items {
+    {p_min VDDA IB_SIG PDB 0}
+    {p_min VDDA PDB PD 0}
+    {p_min VDDA IB_RAMP PDB 0}
+}
+lassign [row p [expr {$y + 400}] $items 1200 VDDA {IB_SIG PD PDB IB_RAMP}] y row_end
+set well_right [expr {max($well_right, $row_end)}]
+rect nwell [expr {$row_start - 1000}] $well_bottom [expr {$well_right + 1000}] [expr {$y + 200}]
+
+# Run each bus from its lowest to its highest tap-off, with the port label at its top
+set ports {VDDA VSS PD IB_SIG IB_RAMP IN_SIG IN_RAMP OUT_SIG OUT_RAMP}
+foreach net $bus_list {
+    set ys [lsort -integer [dict get $bus_reach $net]]
+    set xb [dict get $bus_x $net]
+    set y2 [expr {max([lindex $ys end], [lindex $ys 0] + 1000)}]
+    rect metal2 [expr {$xb - 160}] [lindex $ys 0] [expr {$xb + 160}] $y2
+    if {$net in $ports} {
+        box [um [expr {$xb - 160}]] [um [expr {$y2 - 320}]] [um [expr {$xb + 160}]] [um $y2]
+        label $net c metal2
+        port make [expr {[lsearch $ports $net] + 1}]
+    }
+}
+
+# Write the layout and its abstract
+select top cell
+puts "lw_follower_pair: outline [box values] in internal units of 5 nm"
+save lw_follower_pair
+gds write $out/lw_follower_pair.gds
+lef write $out/lw_follower_pair.lef
+foreach view {gds lef} {
+    if {![file exists $out/lw_follower_pair.$view]} {
+        puts stderr "lw_follower_pair: no $view was written"
+        exit 1
+    }
+}
+puts "lw_follower_pair: wrote build/layout/lw_follower_pair.gds and .lef"
+quit -noprompt
