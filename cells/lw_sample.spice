@@ -11,12 +11,14 @@ XIR1 SB_REF S_REF VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 p
 XIR0 SB_REF S_REF VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1
 
 * transmission gates
-XNS VSIG S_SIG VHOLD VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; 0.74 V settles in 100 ns at ss_cold
-XPS VSIG SB_SIG VHOLD VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; overlap feedthrough cancels the NMOS one
-XNZ VZERO S_ZERO VHOLD VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-XPZ VZERO SB_ZERO VHOLD VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-XNR VREF S_REF VHOLD VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-XPR VREF SB_REF VHOLD VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+* Each switch is drawn as two halves on either side of its dummy, so the gate
+* is symmetric about its VHOLD contact.
+XNS VSIG S_SIG VHOLD VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; 2 um in all, 0.74 V settles in 100 ns at ss_cold
+XPS VSIG SB_SIG VHOLD VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; overlap feedthrough cancels the NMOS one
+XNZ VZERO S_ZERO VHOLD VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XPZ VZERO SB_ZERO VHOLD VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XNR VREF S_REF VHOLD VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XPR VREF SB_REF VHOLD VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 
 * charge dummies
 * The hold side takes about three quarters of the channel charge (C_H is the

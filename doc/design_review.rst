@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. They worked
 concrete cases through it by reading and arithmetic on the kit's model values, and the plan was
 fixed for every finding. A second review of the plan and the specification added two cases
-(R2-1 and R2-2). The table keeps each failing case, its severity, the fix, and the test or run
-that covers it. A covering row that is not built yet is named by its key in signoff/pending.
+(R2-1 and R2-2). Later reviews read the first cut, the model stage, and the plan for the drawn
+signal path and the sixteen-channel bank. The table keeps each failing case, its severity, the
+fix, and the test or run that covers it. A covering row that is not built yet is named by its
+key in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -270,5 +272,51 @@ signoff/pending.
    * - 27
      - One pedestal shared by sixteen channels would let a +5σ channel pass count 1021.
      - minor
-     - Each channel keeps its own counter start in the shared-ramp work.
-     - When that work starts.
+     - One pedestal for the bank, a ZERO a channel, and a 1088-cycle window with an
+       11-bit counter, which hold the latest channel's top of span near 1045 for ±5σ offsets.
+     - The bank's rows, not built yet (lw_bank and lw_bank_ctrl in signoff/pending).
+   * - 28
+     - Transients given only a 5 ns print step let ngspice step over every comparator edge,
+       so each edge time sat on a fixed grid (0.9 LSB between two delay points at ss_cold).
+     - serious
+     - Every stretch where an edge can fall steps at 0.5 ns, through breakpoints around the
+       meeting that the static curves or the model predict, and an edge outside its window
+       fails the run. The trim, convert and function benches are rerun at 0.2 ns by
+       ``make record-edge-step``.
+     - tests/channel.test (grid-*, count-window-*, check-window-*, edge-step-*); every row
+       rerun; doc/records/edge_step.rst.
+   * - 29
+     - Four delay points, the lowest inside the replica's settling, set the INL row (0.739
+       LSB at ss_cold against 0.198 LSB with the delay held flat).
+     - serious
+     - Eight delay points at code 127 over 0.25 to 0.74 V, each from a ramp released 60 mV
+       below its meeting. The characterisation prints how far the followed ramp lags its
+       static curve after release (0.28 mV at 40 counts at tt, a steady lag that the delay
+       takes up).
+     - Row inl at every corner; tests/model.test (model-offset-*).
+   * - 30
+     - The INL sweep placed each transition at the midpoint of a 0.1 LSB grid, a ±0.05 LSB
+       sawtooth.
+     - minor
+     - Each transition is placed by bisection to 0.01 LSB, seven rounds of one model run.
+     - tests/inl.test (inl-ideal: an exactly linear converter reads below 0.02 LSB).
+   * - 31
+     - The hold step moves with level, and the reference was driven through 1 kΩ while the
+       signal came through 5 kΩ.
+     - minor
+     - Zero level, reference and signal all come through 5 kΩ. The drawn lw_sample holds the
+       bow of its hold step against level to 0.5 LSB.
+     - Row hold_step of signoff/lulwilk.toml at ss_cold and ff_hot, on the drawn lw_sample.
+   * - 32
+     - The wake row read lw_bias's sink currents, not the followers' and comparator's own
+       working currents.
+     - minor
+     - The wake deck meters the follower pair and the comparator in their own supplies.
+     - Row wake_up at every corner.
+   * - 33
+     - The long records printed "10.740 uA asleep", an average over the register writes.
+     - minor
+     - Each co-simulated conversion prints the window of its VDDA average and says when it
+       holds the register writes.
+     - The records when next run.
+

@@ -200,3 +200,73 @@ than 0.1 V, the zero level already reads 0, and the whole transfer curve moves u
 bench now carries a sweep that stops short of code 979 on, 50 mV at a time up to 1.2 V, with the
 calibrated registers written. The fault then reads 7.9 LSB of INL at ff_hot, and the nominal
 sweep is unchanged (0.402 LSB at tt).
+
+Comparator edges stepped over at 5 ns
+-------------------------------------
+
+Every edge-timed transient ran at its 5 ns print step, so ngspice stepped over the comparator's
+edge and each edge time was interpolated on a fixed grid. The delay curve at ss_cold read 15.09,
+15.37, 14.99 and 17.69 ns over the span, a bow that set the INL row at 0.739 LSB. Every stretch
+where an edge can fall now steps at 0.5 ns through breakpoints of a source that feeds nothing,
+placed around the meeting that the static curves or the model predict, and an edge outside its
+window fails the run. The delay is taken at eight levels from ramps released 60 mV below the
+meeting. At tt the delay over the span is now flat within 0.2 ns (17.88 to 18.06 ns), and the
+ss_cold INL with the drawn follower pair is 0.107 LSB.
+
+Hold step against level
+-----------------------
+
+With the delay curve flat, the INL at tt was 0.704 LSB at code 562. The held level less the input
+runs from −0.26 mV at 0.25 V to +0.84 mV at 0.67 V, with a bow of about 0.37 mV (0.74 LSB) against
+the line through its ends, which the INL shows whole. The zero level and the reference were
+driven through 1 kΩ and the signal through 5 kΩ, so the calibration did not see the signal's
+step either. All three inputs now come through 5 kΩ, and the drawn lw_sample is held to a bow of
+0.5 LSB.
+
+Follower pair vias on narrow strips
+-----------------------------------
+
+The first drawing of lw_follower_pair gave about 200 via.5a errors in Magic's rules. The
+follower fingers' source and drain strips are narrower than a via, so metal1 did not enclose
+the vias. Each strip via now gets a small metal1 patch.
+
+Follower pair outputs loaded unequally
+--------------------------------------
+
+In the first drawing OUT_SIG carried 96.1 fF and OUT_RAMP 90.2 fF, because the signal follower
+had two wells and four taps against one and two and the tracks were ordered unevenly. The
+followers are now drawn as A | B | B | A in four equal wells, and the tracks are ordered alike,
+which gives 96.7 fF against 95.0 fF.
+
+Replica-body fault crashing the characterisation
+------------------------------------------------
+
+Planted in the drawn follower pair, the replica-body fault lifted the followed ramp above the
+followed zero level, so the delay run at the zero level had no meeting to step around and the
+characterisation stopped. A run with no meeting is now left out and said so, and the offset is
+taken as 0 without both zero-level runs. The fault then reads 9.2 LSB of INL at ss_cold.
+
+Sample settling read from a ringing switch current
+--------------------------------------------------
+
+The first run of benches/sample_settle.sp read 0.41 LSB of settling error on the schematic at
+ss_cold. The trapezoidal rule at a 1 ns maximum step reversed the switch current while the hold
+node settled. The deck now integrates with Gear and steps at 20 ps for 2 ns from each select
+edge, through breakpoints that its control section writes, and reads 0.005 LSB. A PULSE source
+with a count of pulses gave breakpoints for its first pulse only, so the windows are a PWL.
+
+Sample switches split for symmetry
+----------------------------------
+
+Each switch of lw_sample is drawn as two 1 µm halves on either side of its dummy, so that the gate
+is symmetric about its VHOLD contact. The narrower devices settle more slowly at ss_cold (0.005 LSB
+on the schematic before, 0.09 LSB on the extracted block after, against 0.25 LSB).
+
+Ramp feedthrough onto the held level
+------------------------------------
+
+With lw_follower_pair and lw_sample both drawn, the whole channel at tt read 0.49 V above zero as
+986 against the model's 982 (error 6 LSB). The held level climbed 0.49 mV per microsecond while the
+ramp ran, about 0.35 % of the ramp. The extracted pair held 3.54 fF between IN_RAMP and IN_SIG,
+where the two inputs' gate tracks ran side by side across the block, and the hold node floats on
+its 1 pF during the count. The schematic could not show it.
