@@ -19,16 +19,40 @@ XMB4 NB PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42
 XT1 T1 NB VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 m=4 mult=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 ; 20 uA, saturated at 0.15 V
 XM1P O1N INP T1 VSS sky130_fd_pr__nfet_01v8 W=40 L=0.5 nf=4 ad=5.8 as=5.8 pd=45 ps=45 ; 20 um2 for matching
 XM1N O1P INN T1 VSS sky130_fd_pr__nfet_01v8 W=40 L=0.5 nf=4 ad=5.8 as=5.8 pd=45 ps=45
-XR1P VDDA O1N VSS sky130_fd_pr__res_high_po W=1 L=150 ; 49 kOhm, 0.5 V drop, gain 11
-XR1N VDDA O1P VSS sky130_fd_pr__res_high_po W=1 L=150
+* Each load is six series segments of the kit's 0.69 um high-po, which its generator
+* draws and the layout interleaves. They keep the former 48 kOhm in a third of the height
+* of 1.41 um segments, and their mismatch adds about 0.2 mV of offset.
+XR1P1 VDDA R1P1 VSS sky130_fd_pr__res_high_po_0p69 L=15.45 ; 48 kOhm in all, 0.5 V drop, gain 11
+XR1P2 R1P1 R1P2 VSS sky130_fd_pr__res_high_po_0p69 L=15.45
+XR1P3 R1P2 R1P3 VSS sky130_fd_pr__res_high_po_0p69 L=15.45
+XR1P4 R1P3 R1P4 VSS sky130_fd_pr__res_high_po_0p69 L=15.45
+XR1P5 R1P4 R1P5 VSS sky130_fd_pr__res_high_po_0p69 L=15.45
+XR1P6 R1P5 O1N VSS sky130_fd_pr__res_high_po_0p69 L=15.45
+XR1N1 VDDA R1N1 VSS sky130_fd_pr__res_high_po_0p69 L=15.45
+XR1N2 R1N1 R1N2 VSS sky130_fd_pr__res_high_po_0p69 L=15.45
+XR1N3 R1N2 R1N3 VSS sky130_fd_pr__res_high_po_0p69 L=15.45
+XR1N4 R1N3 R1N4 VSS sky130_fd_pr__res_high_po_0p69 L=15.45
+XR1N5 R1N4 R1N5 VSS sky130_fd_pr__res_high_po_0p69 L=15.45
+XR1N6 R1N5 O1P VSS sky130_fd_pr__res_high_po_0p69 L=15.45
 XC1 O1P O1N sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5 ; 43 fF across
 
 * preamp, second stage
 XT2 T2 NB VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 m=2 mult=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 ; 10 uA
 XM2P O2N O1P T2 VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; weak inversion for gm
 XM2N O2P O1N T2 VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XR2P VDDA O2N VSS sky130_fd_pr__res_high_po W=0.5 L=150 ; 98 kOhm, sets the third stage's common mode
-XR2N VDDA O2P VSS sky130_fd_pr__res_high_po W=0.5 L=150
+* six segments of the kit's 0.35 um high-po, as 0.5 um is not a drawn width
+XR2P1 VDDA R2P1 VSS sky130_fd_pr__res_high_po_0p35 L=14.15 ; 98 kOhm in all, sets the third stage's common mode
+XR2P2 R2P1 R2P2 VSS sky130_fd_pr__res_high_po_0p35 L=14.15
+XR2P3 R2P2 R2P3 VSS sky130_fd_pr__res_high_po_0p35 L=14.15
+XR2P4 R2P3 R2P4 VSS sky130_fd_pr__res_high_po_0p35 L=14.15
+XR2P5 R2P4 R2P5 VSS sky130_fd_pr__res_high_po_0p35 L=14.15
+XR2P6 R2P5 O2N VSS sky130_fd_pr__res_high_po_0p35 L=14.15
+XR2N1 VDDA R2N1 VSS sky130_fd_pr__res_high_po_0p35 L=14.15
+XR2N2 R2N1 R2N2 VSS sky130_fd_pr__res_high_po_0p35 L=14.15
+XR2N3 R2N2 R2N3 VSS sky130_fd_pr__res_high_po_0p35 L=14.15
+XR2N4 R2N3 R2N4 VSS sky130_fd_pr__res_high_po_0p35 L=14.15
+XR2N5 R2N4 R2N5 VSS sky130_fd_pr__res_high_po_0p35 L=14.15
+XR2N6 R2N5 O2P VSS sky130_fd_pr__res_high_po_0p35 L=14.15
 
 * third stage to one rail-to-rail node
 XT3 T3 NB VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 m=2 mult=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 ; 10 uA
