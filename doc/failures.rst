@@ -269,4 +269,30 @@ With lw_follower_pair and lw_sample both drawn, the whole channel at tt read 0.4
 986 against the model's 982 (error 6 LSB). The held level climbed 0.49 mV per microsecond while the
 ramp ran, about 0.35 % of the ramp. The extracted pair held 3.54 fF between IN_RAMP and IN_SIG,
 where the two inputs' gate tracks ran side by side across the block, and the hold node floats on
-its 1 pF during the count. The schematic could not show it.
+its 1 pF during the count. The schematic could not show it. The pair's inputs are now routed
+apart, with VSS shields between the signal's and the replica's tracks and walls between their
+well groups, and the pair's bench drives IN_RAMP along the ramp while IN_SIG floats on 1 pF. The
+feedthrough fell from 4.07 LSB (3.54 fF) to 0.035 LSB at tt, held by a row of the pair's own. A
+first reroute put the IN_SIG track on metal2 over a wide metal1 shield, facing the current-source
+array, which raised the coupling to 0.17 fF, so it stays on metal1.
+
+Comparator load resistors not drawable at their width
+-----------------------------------------------------
+
+The kit's generator draws high-po poly only at its fixed widths (0.35, 0.69, 1.41, 2.85 and
+5.73 µm), and Magic extracts them as those fixed-width models, so the comparator's 1 µm and
+0.5 µm loads could be neither drawn nor matched by LVS. Each first-stage load is now six series
+segments of 0.69 µm high-po at 15.45 µm (48 kΩ in all) and each second-stage load six segments of
+0.35 µm at 14.15 µm (98 kΩ), fitted to the former values at tt.
+
+Comparator slowed by coupled complementary nets
+-----------------------------------------------
+
+The first drawing of lw_comp, with 1.41 µm resistor segments, gave 29 to 37 ns of delay on the
+extracted block against 12 to 15 ns on the schematic, and 1.46 ns of delay change at ss_hot.
+Complementary nets sat on neighbouring buses and tracks, so their coupling (15.8 fF between O1P
+and O1N, 11.8 fF between DEC and DECB) acted as Miller load, and buses ran past a 37 µm resistor
+row. A quiet net or a gap now separates any two switching buses and tracks, the segments are
+half as tall, and the resistor row sits between the quad and the stage row. The extracted delay
+is 17 to 26 ns and its change over the common-mode span at most 0.93 ns, still above the 20 ns
+budget at tt and at the slow corners (signoff/pending).

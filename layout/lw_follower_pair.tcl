@@ -124,7 +124,10 @@ proc center {r} {
 }
 
 # Bus field on the left, one metal2 line a net
-set bus_list {VSS VDDA PD PDB IB_SIG IB_RAMP IN_SIG OUT_SIG OUT_RAMP IN_RAMP}
+# IN_SIG's bus is nearest the block, so no other net's track passes under it, with VSS
+# beside it. OUT_RAMP and OUT_SIG lie between PD and PDB, so both outputs see alike
+# neighbours.
+set bus_list {IN_RAMP VDDA IB_SIG IB_RAMP PD OUT_RAMP OUT_SIG PDB VSS IN_SIG}
 set bus_x [dict create]
 set x 1000
 foreach net $bus_list {
@@ -268,16 +271,26 @@ set tap_gap 250
 set well_gap 1800
 set straps {OUT_SIG 2500 VSS 0 OUT_RAMP -2500}
 
-# Tracks below, the nearer one for IN_RAMP
-set low_sig [expr {$y + 400}]
-set low_ramp [expr {$low_sig + $track_pitch}]
-set bottom_pad [lindex [dict get $devices follow gates] 0]
-set yc [expr {$low_ramp + $track + 600 + $landing - [lindex $bottom_pad 3]}]
-
+# Levels from the device centre, mirrored above and below
+# IN_SIG floats on the hold capacitor while the ramp runs, so nothing that moves with the
+# ramp may run beside it. The replica's gates join across the middle and leave below,
+# the signal's join beside the block and on the track above, and grounded shields and
+# walls lie between the two.
 set key follow
 lassign [dict get $devices $key outline] ox1 oy1 ox2 oy2
+set run_offset [expr {[lindex [dict get $devices $key gates] 1 3] + 230}]
+set shield_offset [expr {$run_offset + $track_pitch}]
+set input_offset [expr {$shield_offset + $track_pitch}]
+set ramp_offset [expr {$input_offset + $track_pitch}]
+set output_offset [expr {$ramp_offset + $track_pitch}]
+set yc [expr {$y + 400 + $output_offset + $track}]
+set high_sig [expr {$yc + $input_offset}]
+set low_ramp [expr {$yc - $ramp_offset - $track}]
+set low_out [expr {$yc - $output_offset - $track}]
+
 set x $row_start
 set bars {}
+set spans {}
 foreach group $groups {
     lassign $group side taps
 
@@ -295,6 +308,7 @@ foreach group $groups {
         lappend tap_x $x_end
         incr x_end $tap_width
     }
+    lappend spans [list $x $x_end]
     set pads [lmap p [dict get $devices $key pads] {shift $p $dx $yc}]
     set gates [lmap g [dict get $devices $key gates] {shift $g $dx $yc}]
     lassign [lindex $pads 0] a diff_bottom c diff_top
@@ -336,60 +350,81 @@ foreach group $groups {
         }
     }
 
-    # Join the real fingers' gates in a bar above and a bar below
+    # Join the real fingers' gates in a bar above and a bar below, each reaching out to
+    # the run level, clear of the dummies' ties
     set above {}
     set below {}
     foreach g [lrange $gates 1 end-1] {
         if {[lindex $g 1] > $yc} { lappend above $g } else { lappend below $g }
     }
-    set bar_gates [list $above $below]
-    set bar_nets [list IN_$side IN_$side]
-    foreach bar $bar_gates net $bar_nets {
+    foreach bar [list $above $below] {
         set x1 [lindex $bar 0 0]
         set x2 [lindex $bar end 2]
         if {[lindex $bar 0 1] > $yc} {
-            set y1 [lindex $bar 0 1]
+            rect metal1 $x1 [lindex $bar 0 1] $x2 [expr {$yc + $run_offset + $track}]
+            lappend bars [list $side above $x1 $x2]
         } else {
-            set y1 [expr {[lindex $bar 0 3] - $landing}]
+            rect metal1 $x1 [expr {$yc - $run_offset - $track}] $x2 [lindex $bar 0 3]
+            lappend bars [list $side below $x1 $x2]
         }
-        rect metal1 $x1 $y1 $x2 [expr {$y1 + $landing}]
-        lappend bars [list [expr {($x1 + $x2) / 2 / 5 * 5}] [expr {$y1 + $landing / 2}] $net]
     }
     set x [expr {$x_end + $well_gap}]
 }
 set block_end [expr {$x - $well_gap}]
 
-# Carry the straps on metal2 over every group, then on metal1 to the bus field
+# Carry the straps on metal2, the replica's over its own groups only, the others over
+# every group and on metal1 to the bus field
 set strap_start [expr {$row_start - 600}]
 dict for {net offset} $straps {
     set sy [expr {$yc + $offset}]
+    if {$net eq "OUT_RAMP"} {
+        rect metal2 [lindex $spans 1 0] [expr {$sy - 160}] [lindex $spans 2 1] [expr {$sy + 160}]
+        continue
+    }
     rect metal2 [expr {$strap_start - 160}] [expr {$sy - 160}] $block_end [expr {$sy + 160}]
     via1_at $strap_start $sy
     track_to_bus $net [expr {$sy - 160}] [expr {$strap_start + 160}]
 }
 
-# Gate tracks above, the nearer one for IN_SIG
-set bar_top [tcl::mathfunc::max {*}[lmap bar $bars {lindex $bar 1}]]
-set high_sig [expr {$bar_top + $landing / 2 + 600}]
-set high_ramp [expr {$high_sig + $track_pitch}]
-set gate_tracks [dict create]
-foreach bar $bars {
-    lassign $bar bx by net
-    if {$by > $yc} {
-        set ty [expr {$net eq "IN_SIG" ? $high_sig : $high_ramp}]
-    } else {
-        set ty [expr {$net eq "IN_SIG" ? $low_sig : $low_ramp}]
-    }
-    via1_at $bx $by
-    rect metal2 [expr {$bx - 160}] [expr {min($by - 160, $ty)}] [expr {$bx + 160}] [expr {max($by + 160, $ty + $track)}]
-    via1_at $bx [expr {$ty + 160}]
-    dict set gate_tracks $ty $net
+# Join the gate bars on their runs
+set link_x [expr {$block_end + 400}]
+foreach level {above below} {
+    set ry [expr {$level eq "above" ? $yc + $run_offset : $yc - $run_offset - $track}]
+    lassign [lsearch -all -inline -index 1 $bars $level] sig_left ramp_left ramp_right sig_right
+    track_to_bus IN_SIG $ry [lindex $sig_left 3]
+    rect metal1 [lindex $ramp_left 2] $ry [lindex $ramp_right 3] [expr {$ry + $track}]
+    rect metal1 [lindex $sig_right 2] $ry [expr {$link_x + 160}] [expr {$ry + $track}]
 }
-dict for {ty net} $gate_tracks {
-    set reach [lmap bar $bars {expr {[lindex $bar 2] eq $net ? [lindex $bar 0] : -1e9}}]
-    track_to_bus $net $ty [expr {int([tcl::mathfunc::max {*}$reach]) + 160}]
+
+# Take the signal's right group up beside the block to its track
+rect metal1 [expr {$link_x - 160}] [expr {$yc - $run_offset - $track}] [expr {$link_x + 160}] [expr {$high_sig + $track}]
+track_to_bus IN_SIG $high_sig [expr {$link_x + 160}]
+
+# Shield the signal's runs and track from the replica's, the lower shield two tracks wide,
+# and wall off the groups from each other
+set xv [dict get $bus_x VSS]
+track_to_bus VSS [expr {$yc + $shield_offset}] $block_end
+track_to_bus VSS [expr {$yc - $input_offset - $track}] $block_end
+rect metal1 [expr {$xv - 160}] [expr {$yc - $input_offset - $track}] $block_end [expr {$yc - $shield_offset}]
+foreach {left right} {0 1 2 3} {
+    set wx [expr {([lindex $spans $left 1] + [lindex $spans $right 0]) / 2 / 5 * 5}]
+    rect metal1 [expr {$wx - 160}] [expr {$yc - $shield_offset}] [expr {$wx + 160}] [expr {$yc + $shield_offset}]
 }
-set y [expr {$high_ramp + $track}]
+
+# Join the replica's runs in the gap between its groups and take IN_RAMP and OUT_RAMP down
+# from there to their tracks below
+set mid_x [expr {([lindex $spans 1 1] + [lindex $spans 2 0]) / 2 / 5 * 5}]
+set ramp_x [expr {$mid_x - 400}]
+set out_x [expr {$mid_x + 400}]
+rect metal1 [expr {$ramp_x - 160}] [expr {$yc - $run_offset - $track}] [expr {$ramp_x + 160}] [expr {$yc + $run_offset + $track}]
+via1_at $ramp_x [expr {$yc - $run_offset - $track / 2}]
+rect metal2 [expr {$ramp_x - 160}] $low_ramp [expr {$ramp_x + 160}] [expr {$yc - $run_offset}]
+via1_at $ramp_x [expr {$low_ramp + $track / 2}]
+track_to_bus IN_RAMP $low_ramp [expr {$ramp_x + 160}]
+rect metal2 [expr {$out_x - 160}] $low_out [expr {$out_x + 160}] [expr {$yc + [dict get $straps OUT_RAMP] + 160}]
+via1_at $out_x [expr {$low_out + $track / 2}]
+track_to_bus OUT_RAMP $low_out [expr {$out_x + 160}]
+set y [expr {$high_sig + $track}]
 
 # Current-source units
 # Rows 2 and 3 are rows 1 and 0 turned about the array's centre, so every group of
