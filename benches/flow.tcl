@@ -175,15 +175,19 @@ foreach check {setup hold} {
 }
 
 # Take the Gray skew at the worse corner
+# The earliest arrival is a min path's and the latest a max path's.
 set skew {}
 foreach corner {slow fast} {
     lassign [dict get $found gray_arrival_$corner] earliest latest bits
     if {![string is double -strict $earliest] || ![string is double -strict $latest]} {
         fail "Gray arrivals at the $corner corner are not times"
     }
-    puts [format "Gray bits at hit_gray, %s: %d arrive from %.3f to %.3f ns" \
-              $corner $bits $earliest $latest]
+    if {$latest < $earliest} {
+        fail "the latest Gray arrival at the $corner corner comes before the earliest"
+    }
     set spread [expr {$latest - $earliest}]
+    puts [format "Gray bits at hit_gray, %s: %d arrive from %.3f (min paths) to %.3f ns (max\
+                  paths), skew %.3f ns" $corner $bits $earliest $latest $spread]
     if {$skew eq "" || $spread > $skew} {
         set skew $spread
     }

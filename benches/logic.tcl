@@ -296,4 +296,13 @@ if {[llength $broken]} {
     say "could not run: [join $broken {; }]"
     exit 1
 }
+
+# Fail the command on any failure or unknown output when run alone. Under signoff the rows
+# judge the printed figures, and a non-zero exit would read as a bench that could not run.
+if {$failures > 0 || $unknowns > 0} {
+    say "failed: $failures failures, $unknowns unknown outputs"
+    if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} {
+        exit 1
+    }
+}
 exit 0

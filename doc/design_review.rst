@@ -319,4 +319,33 @@ signoff/pending.
      - Each co-simulated conversion prints the window of its VDDA average and says when it
        holds the register writes.
      - The records when next run.
+   * - 34
+     - The logic bench's channels all had identical linear followers, a flat delay and no
+       offset, CAL_FAIL at code 127 was seen by one channel only, and benches/logic.tcl
+       exited 0 with failures.
+     - minor
+     - Two channels with unequal curved followers, a delay that slopes with common mode and
+       a 3 mV comparator offset, checked against their own equations; the second ends its
+       calibration at code 127 with CAL_FAIL. The bench exits 1 on failures when run alone.
+       A swapped follower inversion, a flat delay and a dropped offset/slope term, each
+       applied by hand, failed 86, 34 and 34 checks.
+     - Bench logic (channels curved and curved_top); make logic-test.
+   * - 35
+     - cmp shared clk's period with no asynchronous grouping, so the latch clear was timed
+       against a phase that does not exist, and the Gray skew had no limit and took its
+       earliest arrival from a max path.
+     - minor
+     - The latch clear is bounded to one period as the asynchronous crossing it is, with its
+       hold side false, and the flow's report fails if any clk-to-cmp path is still timed
+       against a phase. The skew runs from the earliest min-path to the latest max-path
+       arrival.
+     - Bench flow; row flow_gray_skew (0.708 ns at the slow corner against 1 ns).
+   * - 36
+     - A trigger that rose within two cycles of reset release was lost and MISSED stayed low.
+     - minor
+     - The trigger's edge detector runs from rst_n. A trigger seen while the controller is
+       still in reset sets MISSED and starts nothing, one seen at or after its first edge
+       out of reset is taken, and one held high through reset starts nothing.
+     - Bench logic (triggers 1, 2, 3 and 5 cycles after release, held through reset, and
+       with a calibration request held through reset).
 

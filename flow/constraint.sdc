@@ -24,6 +24,9 @@ proc lw_cells {pattern} {
 }
 
 # Clocks
+# The comparator fires once a conversion, at no fixed phase of clk. Its clock takes clk's period,
+# which times only the latch's own paths, because every path between the two clocks has an
+# exception below that ignores their phases.
 create_clock -name clk -period $clk_period [get_ports clk]
 create_clock -name cmp -period $clk_period [get_ports cmp]
 
@@ -52,6 +55,16 @@ set_false_path -from [get_ports cmp] -to [lw_pins {cmp_sync[0]*/D}]
 set latch_inputs [lw_pins {hit_gray[*/D}]
 set_max_delay $clk_period -ignore_clock_latency -from [get_clocks clk] -to $latch_inputs
 set_min_delay 0 -ignore_clock_latency -from [get_clocks clk] -to $latch_inputs
+
+# Latch clear into the hit flops
+# latch_clear is launched by clk and clears flops clocked by the comparator. Its recovery is bounded
+# on the data path alone to one clock period, as on the Gray bus, so the clear is released before
+# the comparator can fire, at least its own delay after the ramp's release. Removal is not timed,
+# because it has no phase to be timed against: an edge at the release reads 0 whether or not the
+# latch takes it, since the counter is still 0 and started_high sees the comparator high.
+set clear_bits [lw_cells {latch_clear*}]
+set_max_delay $clk_period -ignore_clock_latency -from $clear_bits -to [get_clocks cmp]
+set_false_path -hold -from $clear_bits -to [get_clocks cmp]
 
 # Latched word into raw
 # raw is loaded at least two clk cycles after the latch closes, behind the two-stage hit_sync.

@@ -71,30 +71,60 @@ foreach corner $corners {
     }
 }
 
+# Check that no path between clk and cmp is timed against a clock phase
+# The two clocks have no phase relation, so every such path must end under a max or min delay
+# bound or be false. A check left to the phases is a missing exception.
+foreach corner $corners {
+    foreach {from to} {clk cmp cmp clk} {
+        foreach delay {max min} {
+            set ends [find_timing_paths -from [get_clocks $from] -to [get_clocks $to] \
+                          -path_delay $delay -scenes $corner -group_path_count 1000 \
+                          -endpoint_path_count 1]
+            foreach end $ends {
+                if {![$end is_path_delay]} {
+                    fail "[get_full_name [get_property $end endpoint]] ([$end check_role]) is\
+                          timed from $from to $to against a phase at the $corner corner"
+                }
+            }
+        }
+    }
+}
+
 # Measure the Gray bus skew at the latch
-# Each bit's arrival includes the clk tree latency at its own counter flop, which the
-# set_max_delay check leaves out. Only the counter's Gray flops launch on clk into the latch.
+# The earliest arrival comes from min paths and the latest from max paths, over both edges of
+# every bit. Each includes the clk tree latency at its own counter flop, which the bounds on the
+# bus leave out. Only the counter's Gray flops launch on clk into the latch.
 set latch_inputs [get_pins -quiet {hit_gray[*/D}]
 if {[llength $latch_inputs] < 2} {
     fail "found [llength $latch_inputs] hit_gray inputs"
 }
 foreach corner $corners {
-    set arrivals {}
+    set earliest {}
+    set latest {}
     foreach pin $latch_inputs {
         set name [get_full_name $pin]
         if {![regexp {^hit_gray\[(\d+)\]} $name -> bit]} {
             fail "cannot read the bit of $name"
         }
-        set ends [find_timing_paths -from [get_clocks clk] -to $pin -path_delay max \
-                      -scenes $corner]
-        if {[llength $ends] == 0} {
-            fail "no path from Gray bit $bit to $name at the $corner corner"
+        foreach delay {min max} {
+            foreach edge {-rise_to -fall_to} {
+                set ends [find_timing_paths -from [get_clocks clk] $edge $pin -path_delay $delay \
+                              -scenes $corner]
+                if {[llength $ends] == 0} {
+                    fail "no $delay path from Gray bit $bit to $name ($edge) at the $corner corner"
+                }
+                set points [get_property [lindex $ends 0] points]
+                set arrival [get_property [lindex $points end] arrival]
+                if {$delay eq "min" && ($earliest eq "" || $arrival < $earliest)} {
+                    set earliest $arrival
+                }
+                if {$delay eq "max" && ($latest eq "" || $arrival > $latest)} {
+                    set latest $arrival
+                }
+            }
         }
-        set points [get_property [lindex $ends 0] points]
-        lappend arrivals [get_property [lindex $points end] arrival]
     }
-    set arrivals [lsort -real $arrivals]
-    record gray_arrival_$corner [list [lindex $arrivals 0] [lindex $arrivals end] [llength $arrivals]]
+    record gray_arrival_$corner [list $earliest $latest [llength $latch_inputs]]
 }
 
 close $figures

@@ -94,6 +94,9 @@ module lw_ctrl #(
   logic       reset_n;
   logic [1:0] reset_pipe;
   logic       trig_last;
+  logic       trig_rose;        // trig rose at the last edge
+  logic       released;         // low until the first edge out of reset
+  logic       trig_lost;        // trig rose while the pipe still held reset
   logic       cal_last;
   logic       trig_rise;
   logic       cal_rise;
@@ -202,18 +205,32 @@ module lw_ctrl #(
   assign reset_n = reset_pipe[1];
 
   // Detect request edges
-  // A calibration request held high through reset counts as a rising edge at release, so the
-  // calibration starts there, while a trigger held high through reset does not start a
-  // conversion.
-  always_ff @(posedge clk or negedge reset_n) begin
-    if (!reset_n) begin
+  // The trigger's detector runs from rst_n so that it also watches the two pipe cycles. A trigger
+  // already high at the first edge after rst_n rises was held through reset and starts nothing.
+  // One first seen high at the second edge, with the controller still in reset, sets MISSED at
+  // release instead of starting a cycle late, because sel is not kept from that edge. A
+  // calibration request held high through reset counts as a rising edge at release.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
       trig_last <= 1'b1;
-      cal_last  <= 1'b0;
+      trig_rose <= 1'b0;
     end else begin
       trig_last <= trig;
-      cal_last  <= cal_req;
+      trig_rose <= trig && !trig_last;
     end
   end
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      cal_last <= 1'b0;
+      released <= 1'b0;
+    end else begin
+      cal_last <= cal_req;
+      released <= 1'b1;
+    end
+  end
+
+  assign trig_lost = trig_rose && !released;
 
   // A calibration request wins over a trigger on the same edge, and the trigger is missed.
   assign trig_rise  = trig & ~trig_last;
@@ -730,13 +747,14 @@ module lw_ctrl #(
     end
   end
 
-  // Flag requests that arrive while awake, and a trigger on the edge that starts a calibration
+  // Flag requests that arrive while awake, a trigger lost to the reset pipe, and a trigger on the
+  // edge that starts a calibration
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       missed <= 1'b0;
     end else if (start_conv || start_cal) begin
-      missed <= start_cal && trig_rise;
-    end else if (intrusion) begin
+      missed <= start_cal && (trig_rise || trig_lost);
+    end else if (intrusion || trig_lost) begin
       missed <= 1'b1;
     end
   end

@@ -26,6 +26,12 @@ module lw_ctrl_tb;
   localparam real   RESET_LEVEL   = 0.23;
   localparam real   NOMINAL_SLOPE = 0.125;
 
+  // Follower curves: the output at CURVE_CENTRE is CURVE_CENTRE + FOLLOWER_SHIFT, plus the signal
+  // path's offset on the signal side, and the comparator delay is given at that output
+  localparam real   FOLLOWER_SHIFT = 0.6;
+  localparam real   CURVE_CENTRE   = 0.5;
+  localparam real   DELAY_CENTRE   = CURVE_CENTRE + FOLLOWER_SHIFT;
+
   // The parameter files give ramp levels to 1 uV, which moves an edge late in the window by up to
   // 0.03 ns against the equations, so a word may take either count within 0.1 ns of a clock edge.
   localparam real EDGE_SPREAD = 0.1;
@@ -75,12 +81,20 @@ module lw_ctrl_tb;
 
   assign dut_cmp = use_channel ? channel_cmp : cmp;
 
-  // The channel's name, ideal code, signal-path offset (V), comparator delay and ramp end (ns)
+  // The channel's name, ideal code, signal-path offset (V), comparator delay and ramp end (ns),
+  // the followers' gains and curvatures (1/V), the delay's slope (ns/V) and the comparator's
+  // offset (V)
   string channel_name;
   real   ideal;
   real   offset;
   real   delay;
   real   ramp_end;
+  real   signal_gain;
+  real   signal_curve;
+  real   replica_gain;
+  real   replica_curve;
+  real   delay_slope;
+  real   comparator_offset;
 
   real supply = 1.8;
   real vsig   = SIG_LEVEL;
@@ -495,6 +509,40 @@ module lw_ctrl_tb;
                     cycle, offset, expected_raw, expected_result, expected_ovf, raw, result, ovf));
   endtask
 
+  // Release reset with a trigger that rises some cycles later, or that is held through reset at 0
+  // rst_n rises at a falling clock edge, so a trigger raised n cycles later is first seen at the
+  // (n + 1)th rising edge after it, and the controller leaves reset at the second.
+  task automatic release_with_trigger(input int cycles, input bit calibration);
+    @(negedge clk);
+    trig    = (cycles == 0);
+    cal_req = calibration;
+    rst_n   = 1'b0;
+    repeat (2) @(negedge clk);
+    rst_n = 1'b1;
+    if (cycles > 0) begin
+      repeat (cycles) @(negedge clk);
+      trig = 1'b1;
+      @(posedge clk);
+      trigger_edge = $realtime;
+      @(negedge clk);
+      trig = 1'b0;
+    end
+  endtask
+
+  // Finish a conversion that a trigger started, with an edge at count 517
+  task automatic expect_taken(input string label);
+    check(busy && !missed, $sformatf("%s: conversion started, missed low", label));
+    @(negedge ramp_rst);
+    ramp_release = $realtime;
+    count_start  = ramp_release + pedestal * PERIOD;
+    cmp_rise_at(count_start + 517 * PERIOD + 1.0);
+    finish_conversion();
+    check(raw == 10'd517 && result == 10'(517 - int'(zero)) && !ovf && !missed &&
+          near(done_rise, trigger_edge + CONVERSION_CYCLES * PERIOD),
+          $sformatf("%s: raw 517, done %0d cycles after the trigger edge (got raw %0d ovf %0d)",
+                    label, CONVERSION_CYCLES, raw, ovf));
+  endtask
+
   // ---------------------------------------------------------------------------------------------
   // Channel and calibration checks
 
@@ -507,7 +555,7 @@ module lw_ctrl_tb;
     int    file;
     int    lines;
     bit    found;
-    real   values[4];
+    real   values[10];
     if (!$value$plusargs("channel=%s", channel_name)) begin
       $fatal(1, "no channel: run with +channel=NAME +lw_parameters=%s/NAME.params", CASES);
     end
@@ -526,16 +574,23 @@ module lw_ctrl_tb;
     while ($fgets(line, file) > 0) begin
       lines++;
       if (line.len() > 1 && line[0] != "#") begin
-        if ($sscanf(line, "%s %f %f %f %f", name, values[0], values[1], values[2], values[3]) != 5)
-        begin
+        if ($sscanf(line, "%s %f %f %f %f %f %f %f %f %f %f", name, values[0], values[1],
+                    values[2], values[3], values[4], values[5], values[6], values[7], values[8],
+                    values[9]) != 11) begin
           $fatal(1, "%s: line %0d is not a channel: %s", index, lines, line);
         end
         if (name == channel_name) begin
-          ideal    = values[0];
-          offset   = values[1];
-          delay    = values[2] * 1e9;
-          ramp_end = values[3] * 1e9;
-          found    = 1'b1;
+          ideal             = values[0];
+          offset            = values[1];
+          delay             = values[2] * 1e9;
+          ramp_end          = values[3] * 1e9;
+          signal_gain       = values[4];
+          signal_curve      = values[5];
+          replica_gain      = values[6];
+          replica_curve     = values[7];
+          delay_slope       = values[8] * 1e9;
+          comparator_offset = values[9];
+          found             = 1'b1;
         end
       end
     end
@@ -545,6 +600,13 @@ module lw_ctrl_tb;
     end
     info($sformatf("channel %s: ideal code %0.3f, offset %0.2f mV, delay %0.2f ns, ramp %0.0f ns",
                    channel_name, ideal, offset * 1000.0, delay, ramp_end));
+    if (signal_gain <= 0.0 || replica_gain <= 0.0) begin
+      $fatal(1, "%s: the follower gains of %s must be positive", index, channel_name);
+    end
+    info($sformatf({"followers: signal gain %0.4f curve %0.4f/V, replica gain %0.4f curve ",
+                    "%0.4f/V; delay slope %0.2f ns/V, comparator offset %0.2f mV"},
+                   signal_gain, signal_curve, replica_gain, replica_curve, delay_slope,
+                   comparator_offset * 1000.0));
   endtask
 
   function automatic real level_of(input logic [1:0] source);
@@ -556,16 +618,46 @@ module lw_ctrl_tb;
     return NOMINAL_SLOPE * (0.7 + 0.6 * real'(code) / 127.0) / (0.7 + 0.6 * ideal / 127.0);
   endfunction
 
+  // Signal follower's output for a held level
+  function automatic real signal_output(input real level);
+    real u;
+    u = level - CURVE_CENTRE;
+    return DELAY_CENTRE + offset + signal_gain * u + signal_curve * u * u;
+  endfunction
+
+  // Ramp level at which the replica follower gives an output, the root of its quadratic
+  function automatic real replica_input(input real output_level);
+    real above;
+    above = output_level - DELAY_CENTRE;
+    return CURVE_CENTRE + 2.0 * above /
+           (replica_gain + $sqrt(replica_gain * replica_gain + 4.0 * replica_curve * above));
+  endfunction
+
+  function automatic real replica_slope(input real level);
+    return replica_gain + 2.0 * replica_curve * (level - CURVE_CENTRE);
+  endfunction
+
   // ns from the release to the edge for a held level at a code, -1 when already high
-  // The followers cancel, so the comparator trips where the ramp passes the level plus the offset.
-  // A level that the ramp reaches only past its end gives no edge.
+  // The comparator trips where the followed ramp meets the followed level, after the delay at that
+  // common mode and the offset's share, which is the offset over the followed ramp's slope. A level
+  // that the ramp reaches only past its end gives no edge.
   function automatic real crossing_after(input real level, input logic [6:0] code);
+    real common;
+    real trip;
     real reach;
-    if (level + offset <= RESET_LEVEL) begin
+    real ramp_slope;
+    common = signal_output(level);
+    trip   = replica_input(common);
+    if (trip <= RESET_LEVEL) begin
       return -1.0;
     end
-    reach = (level + offset - RESET_LEVEL) / slope(code) * 1000.0;
-    return (reach > ramp_end) ? NO_EDGE : delay + reach;
+    ramp_slope = slope(code) / 1000.0;
+    reach = (trip - RESET_LEVEL) / ramp_slope;
+    if (reach > ramp_end) begin
+      return NO_EDGE;
+    end
+    return reach + delay + delay_slope * (common - DELAY_CENTRE) +
+           comparator_offset / (replica_slope(trip) * ramp_slope);
   endfunction
 
   // The count a level reads at a code without pedestal, -1 for an overflow
@@ -1240,6 +1332,72 @@ module lw_ctrl_tb;
     check(pd && !busy, "asleep after release");
     write_zero(10'd17);
     convert_edge(517, 1.0, 10'd517, 10'd500, 1'b0);
+
+    // Triggers near reset release
+    note("trigger held high through reset");
+    release_with_trigger(0, 1'b0);
+    repeat (10) @(negedge clk);
+    check(pd && !busy && !missed, "a trigger held through reset starts nothing and is not missed");
+    trig = 1'b0;
+    repeat (3) @(negedge clk);
+    check(pd && !busy && !missed, "its fall starts nothing");
+    start(SOURCE_SIG);
+    finish_conversion();
+    check(!missed && ovf, "the next trigger is taken");
+
+    note("trigger rising one cycle after reset release");
+    release_with_trigger(1, 1'b0);
+    repeat (3) @(negedge clk);
+    check(missed && pd && !busy && !done,
+          "a trigger seen while the controller is still in reset sets missed and starts nothing");
+    start(SOURCE_SIG);
+    check(!missed, "missed cleared by the next accepted trigger");
+    finish_conversion();
+
+    note("trigger rising two cycles after reset release");
+    release_with_trigger(2, 1'b0);
+    expect_taken("trigger two cycles after release");
+
+    note("trigger rising three and five cycles after reset release");
+    release_with_trigger(3, 1'b0);
+    expect_taken("trigger three cycles after release");
+    release_with_trigger(5, 1'b0);
+    expect_taken("trigger five cycles after release");
+
+    note("calibration request held through reset with a trigger one or two cycles after release");
+    for (int cycles = 1; cycles <= 2; cycles++) begin
+      release_with_trigger(cycles, 1'b1);
+      repeat (3) @(negedge clk);
+      check(busy && !pd && missed && trim == 7'd64 && !cal_done,
+            $sformatf("trigger %0s after release: the calibration starts, missed set",
+                      (cycles == 1) ? "one cycle" : "two cycles"));
+      rst_n = 1'b0;
+      cal_req = 1'b0;
+      @(negedge clk);
+    end
+    reset_release();
+    check(pd && !busy && !missed, "asleep after release with cal_req low");
+  endtask
+
+  // Convert held levels across the span on the channel and check each against its equations
+  task automatic convert_levels(input string label);
+    real levels[8] = '{0.255, 0.30, 0.35, 0.45, 0.50, 0.60, 0.69, 0.745};
+    real crossing;
+    int  count;
+    int  difference;
+    foreach (levels[i]) begin
+      vsig = levels[i];
+      crossing = crossing_after(vsig, trim);
+      count = count_of(crossing, int'(pedestal));
+      start(SOURCE_SIG);
+      finish_conversion();
+      difference = (raw >= zero) ? int'(raw) - int'(zero) : 0;
+      check(count_matches(crossing, int'(pedestal), raw, ovf) && result == 10'(difference),
+            $sformatf({"%s: %0.3f V at code %0d, edge %0.3f ns after release, reads raw %0d ",
+                       "ovf %0d (got raw %0d result %0d ovf %0d)"}, label, vsig, trim, crossing,
+                      (count < 0) ? 1023 : count, count < 0, raw, result, ovf));
+    end
+    vsig = SIG_LEVEL;
   endtask
 
   // ---------------------------------------------------------------------------------------------
@@ -1386,6 +1544,22 @@ module lw_ctrl_tb;
       check(search_code == 0 && conversions == 17 && search_miss == search_next_miss &&
             kept == 0 && cal_fail,
             $sformatf("codes 0 and 1 both %0d from 900: 0 kept, cal_fail set", search_miss));
+
+    end else if (channel_name == "curved") begin
+      note("unequal curved followers, a delay that slopes with common mode, a comparator offset");
+      check(kept > 0 && kept < 127 && !cal_fail &&
+            zero >= 10'(ZERO_TARGET - 1) && zero <= 10'(ZERO_TARGET + 1),
+            $sformatf("curved: code %0d inside the range, ZERO at 8 +- 1 (got %0d)", kept, zero));
+      convert_levels("curved");
+
+    end else if (channel_name == "curved_top") begin
+      note("a curved channel that needs more than code 127");
+      check(kept == 127 && trim == 7'd127 && cal_fail && cal_done && conversions == 15,
+            $sformatf("curved_top: code 127 kept after 15 conversions, cal_fail set (got %0d, %0d)",
+                      kept, conversions));
+      check(zero >= 10'(ZERO_TARGET - 1) && zero <= 10'(ZERO_TARGET + 1),
+            $sformatf("curved_top: pedestal and ZERO kept from the calibration (ZERO %0d)", zero));
+      convert_levels("curved_top");
 
     end else if (channel_name.len() == 8 && channel_name.substr(0, 5) == "sweep_") begin
       note("sweep across the trim range");

@@ -9,10 +9,10 @@ that the 0.70 V reference lands 900 counts above the 0.25 V zero level. Every re
 less the zero count, and every analog block sleeps between triggers.
 
 ```
- VSIG ─5k─┐ lw_sample                 lw_follower (signal)
- VZERO ───┼─[TG mux]──┬─ VHOLD ─────[PMOS SF]──── vf_sig ───┐  lw_comp
- VREF ────┘           │                                     ├─[preamp]─[inverters]─ CMP ─┐
-                    C_H 1 pF               lw_follower (replica)                          │
+ VSIG ─5k─┐ lw_sample                 lw_follower_pair (signal)
+ VZERO ─5k┼─[TG mux]──┬─ VHOLD ─────[PMOS SF]──── vf_sig ───┐  lw_comp
+ VREF ──5k┘           │                                     ├─[preamp]─[inverters]─ CMP ─┐
+                    C_H 1 pF               lw_follower_pair (replica)                     │
  VREF ─[lw_slope: OTA + res_high_po]─ IREF ─┐   ┌─ RAMP ─[PMOS SF]─ vf_ramp ─┘            │
                                             ▼   │                                         ▼
  lw_bias (beta multiplier,          lw_ramp: 7-bit trim array, 19:1 cascoded       lw_ctrl (SystemVerilog)
@@ -102,7 +102,9 @@ each trial trim code with PEDESTAL = 0, keeping the code whose reference lands n
 above the zero. The zero count of the kept code sets the pedestal so that a final zero conversion,
 which gives ZERO, lands at 8. A calibration takes 15 conversions (17 when the search ends at code
 0), under 80 us. cal_fail is set when the kept code is 0 or 127 or ZERO reads 0. The registers can
-also be written while asleep, which is how the transistor benches take the model's calibration.
+also be written while asleep, which is how the transistor benches take the model's calibration. A
+trigger that rises while the controller is still leaving reset (within a cycle of rst_n rising)
+sets missed and starts nothing, and a trigger held high through reset starts nothing.
 doc/datasheet.rst gives the timing, the registers and the figures.
 
 ### Channel ports (lw_channel)
