@@ -1,21 +1,13 @@
 # lw_comp layout
 
+source layout/devices.tcl
+
 # Keep the generated device cells in the block's own build folder
 set work build/lw_comp/magic
 file mkdir $work build/layout
 cd $work
 set out ../../layout
 puts "lw_comp: drawing into $work"
-
-# Paint in integer nanometres on the 5 nm grid
-proc um {nm} { return [format "%.3fum" [expr {$nm / 1000.0}]] }
-
-proc rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
-    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
 
 # Metal and via sizes
 set via1 260
@@ -32,19 +24,6 @@ set bus_pitch 800
 cellname rename (UNNAMED) lw_comp_scratch
 load lw_comp_scratch
 set devices [dict create]
-proc generate {key type args} {
-    global devices
-    set parameters [sky130::${type}_defaults]
-    dict set parameters guard 0
-    if {[string match *fet* $type]} {
-        dict set parameters topc 1
-        dict set parameters botc 0
-    }
-    foreach {name value} $args { dict set parameters $name $value }
-    box 0um 0um 0um 0um
-    magic::gencell sky130::$type $key {*}$parameters
-    dict set devices $key cell [instance list celldef $key]
-}
 
 generate n_tail sky130_fd_pr__nfet_01v8 w 5 l 1 nf 4
 generate n_pair sky130_fd_pr__nfet_01v8 w 5 l 0.5 nf 4
@@ -62,63 +41,11 @@ generate r_load2 sky130_fd_pr__res_high_po_0p35 l 14.15
 generate cap sky130_fd_pr__cap_mim_m3_1 w 4.5 l 4.5
 writeall force
 
-# Read the terminal pads and outline of each generated cell
-proc read_mag {file} {
-    set layers [dict create]
-    set layer ""
-    set handle [open $file]
-    foreach line [split [read $handle] \n] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
-            dict lappend layers $layer [list [expr {$x1 * 5}] [expr {$y1 * 5}] [expr {$x2 * 5}] [expr {$y2 * 5}]]
-        }
-    }
-    close $handle
-    return $layers
-}
-
-proc overlaps {a b} {
-    lassign $a ax1 ay1 ax2 ay2
-    lassign $b bx1 by1 bx2 by2
-    return [expr {$ax1 < $bx2 && $bx1 < $ax2 && $ay1 < $by2 && $by1 < $ay2}]
-}
-
-dict for {key info} $devices {
-    set layers [read_mag [dict get $info cell].mag]
-    dict set devices $key layers $layers
-    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
-    dict for {layer rects} $layers {
-        if {$layer in {checkpaint properties end}} { continue }
-        foreach r $rects {
-            lassign $r a b c d
-            set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
-            set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
-        }
-    }
-    dict set devices $key outline [list $x1 $y1 $x2 $y2]
-    set gates {}
-    set pads {}
-    set polycont {}
-    if {[dict exists $layers polycont]} { set polycont [dict get $layers polycont] }
-    if {[dict exists $layers viali]} {
-        foreach r [dict get $layers viali] {
-            lassign $r a b c d
-            if {[lsearch -exact [lmap p $polycont {overlaps $p $r}] 1] >= 0} {
-                lappend gates [list [expr {$a - 60}] [expr {$b - 30}] [expr {$c + 60}] [expr {$d + 30}]]
-            } else {
-                lappend pads [list [expr {$a - 30}] [expr {$b - 60}] [expr {$c + 30}] [expr {$d + 60}]]
-            }
-        }
-    }
-    dict set devices $key gates [lsort -real -index 0 $gates]
-    dict set devices $key pads [lsort -real -index 0 $pads]
-}
+# Read the pads and outline of each generated device
+read_devices
 
 # Clear the scratch cell
-foreach key [dict keys $devices] {
-    select cell $key
-    delete
-}
+clear_scratch
 
 # Build the top cell
 cellname rename lw_comp_scratch lw_comp
@@ -128,11 +55,6 @@ proc place {key x y} {
     global devices
     box [um $x] [um $y] [um $x] [um $y]
     getcell [dict get $devices $key cell] child 0 0
-}
-
-proc shift {r dx dy} {
-    lassign $r a b c d
-    return [list [expr {$a + $dx}] [expr {$b + $dy}] [expr {$c + $dx}] [expr {$d + $dy}]]
 }
 
 # Draw a tap strip with its contact row

@@ -1,21 +1,13 @@
 # lw_follower_pair layout
 
+source layout/devices.tcl
+
 # Work in the block's own folder, relative to the project root
 set work build/lw_follower_pair/magic
 set out ../../layout
 file mkdir $work build/layout
 cd $work
 puts "lw_follower_pair: drawing in $work"
-
-# Paint in integer nanometres on the 5 nm grid
-proc um {nm} { return [format "%.3fum" [expr {$nm / 1000.0}]] }
-
-proc rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
-    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
 
 proc via1_at {x y} { rect via1 [expr {$x - 130}] [expr {$y - 130}] [expr {$x + 130}] [expr {$y + 130}] }
 
@@ -31,17 +23,6 @@ set bus_pitch 640
 cellname rename (UNNAMED) lw_follower_pair_scratch
 load lw_follower_pair_scratch
 set devices [dict create]
-proc generate {key type args} {
-    global devices
-    set parameters [sky130::${type}_defaults]
-    dict set parameters guard 0
-    dict set parameters topc 1
-    dict set parameters botc 0
-    foreach {name value} $args { dict set parameters $name $value }
-    box 0um 0um 0um 0um
-    magic::gencell sky130::$type $key {*}$parameters
-    dict set devices $key cell [instance list celldef $key]
-}
 
 # Four real fingers of a follower and a dummy finger at each end
 generate follow sky130_fd_pr__pfet_01v8 w 12.5 l 0.2 nf 6
@@ -50,58 +31,11 @@ generate p_min sky130_fd_pr__pfet_01v8 w 1 l 0.15
 generate n_min sky130_fd_pr__nfet_01v8 w 0.42 l 0.15
 writeall force
 
-# Read the terminal pads and outline of each generated cell
-proc read_mag {file} {
-    set layers [dict create]
-    set layer ""
-    set handle [open $file]
-    foreach line [split [read $handle] \n] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
-            dict lappend layers $layer [list [expr {$x1 * 5}] [expr {$y1 * 5}] [expr {$x2 * 5}] [expr {$y2 * 5}]]
-        }
-    }
-    close $handle
-    return $layers
-}
-
-proc overlaps {a b} {
-    lassign $a ax1 ay1 ax2 ay2
-    lassign $b bx1 by1 bx2 by2
-    return [expr {$ax1 < $bx2 && $bx1 < $ax2 && $ay1 < $by2 && $by1 < $ay2}]
-}
-
-dict for {key info} $devices {
-    set layers [read_mag [dict get $info cell].mag]
-    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
-    dict for {layer rects} $layers {
-        if {$layer in {checkpaint properties end}} { continue }
-        foreach r $rects {
-            lassign $r a b c d
-            set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
-            set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
-        }
-    }
-    dict set devices $key outline [list $x1 $y1 $x2 $y2]
-    set gates {}
-    set pads {}
-    foreach r [dict get $layers viali] {
-        lassign $r a b c d
-        if {[lsearch -exact [lmap p [dict get $layers polycont] {overlaps $p $r}] 1] >= 0} {
-            lappend gates [list [expr {$a - 60}] [expr {$b - 30}] [expr {$c + 60}] [expr {$d + 30}]]
-        } else {
-            lappend pads [list [expr {$a - 30}] [expr {$b - 60}] [expr {$c + 30}] [expr {$d + 60}]]
-        }
-    }
-    dict set devices $key gates [lsort -real -index 0 $gates]
-    dict set devices $key pads [lsort -real -index 0 $pads]
-}
+# Read the pads and outline of each generated device
+read_devices
 
 # Clear the scratch cell
-foreach key [dict keys $devices] {
-    select cell $key
-    delete
-}
+clear_scratch
 
 # Build the top cell
 cellname rename lw_follower_pair_scratch lw_follower_pair
@@ -111,11 +45,6 @@ proc place {key x y} {
     global devices
     box [um $x] [um $y] [um $x] [um $y]
     getcell [dict get $devices $key cell] child 0 0
-}
-
-proc shift {r dx dy} {
-    lassign $r a b c d
-    return [list [expr {$a + $dx}] [expr {$b + $dy}] [expr {$c + $dx}] [expr {$d + $dy}]]
 }
 
 proc center {r} {

@@ -1,20 +1,12 @@
 # lw_ramp layout
 
+source layout/devices.tcl
+
 # Write into the build tree, relative to the project root
 set out build/layout
 file mkdir $out
 cd $out
 puts "lw_ramp: drawing into $out"
-
-# Paint in integer nanometres on the 5 nm grid
-proc um {nm} { return [format "%.3fum" [expr {$nm / 1000.0}]] }
-
-proc rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
-    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
 
 # Metal and via sizes
 set via1 260
@@ -31,17 +23,6 @@ set bus_pitch 640
 cellname rename (UNNAMED) lw_ramp_scratch
 load lw_ramp_scratch
 set devices [dict create]
-proc generate {key type args} {
-    global devices
-    set parameters [sky130::${type}_defaults]
-    dict set parameters guard 0
-    dict set parameters topc 1
-    dict set parameters botc 0
-    foreach {name value} $args { dict set parameters $name $value }
-    box 0um 0um 0um 0um
-    magic::gencell sky130::$type $key {*}$parameters
-    dict set devices $key cell [instance list celldef $key]
-}
 
 generate unit_n sky130_fd_pr__nfet_01v8 w 0.42 l 10
 generate unit_p sky130_fd_pr__pfet_01v8 w 1 l 20
@@ -64,60 +45,11 @@ generate n_s6 sky130_fd_pr__nfet_01v8 w 4 l 0.5 nf 8
 generate cap sky130_fd_pr__cap_mim_m3_1 w 21.59 l 21.59
 writeall force
 
-# Read the terminal pads and outline of each generated cell
-proc read_mag {file} {
-    set layers [dict create]
-    set layer ""
-    set handle [open $file]
-    foreach line [split [read $handle] \n] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
-            dict lappend layers $layer [list [expr {$x1 * 5}] [expr {$y1 * 5}] [expr {$x2 * 5}] [expr {$y2 * 5}]]
-        }
-    }
-    close $handle
-    return $layers
-}
-
-proc overlaps {a b} {
-    lassign $a ax1 ay1 ax2 ay2
-    lassign $b bx1 by1 bx2 by2
-    return [expr {$ax1 < $bx2 && $bx1 < $ax2 && $ay1 < $by2 && $by1 < $ay2}]
-}
-
-dict for {key info} $devices {
-    set layers [read_mag [dict get $info cell].mag]
-    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
-    dict for {layer rects} $layers {
-        if {$layer in {checkpaint properties end}} { continue }
-        foreach r $rects {
-            lassign $r a b c d
-            set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
-            set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
-        }
-    }
-    dict set devices $key outline [list $x1 $y1 $x2 $y2]
-    set gates {}
-    set pads {}
-    if {[dict exists $layers viali]} {
-        foreach r [dict get $layers viali] {
-            lassign $r a b c d
-            if {[lsearch -exact [lmap p [dict get $layers polycont] {overlaps $p $r}] 1] >= 0} {
-                lappend gates [list [expr {$a - 60}] [expr {$b - 30}] [expr {$c + 60}] [expr {$d + 30}]]
-            } else {
-                lappend pads [list [expr {$a - 30}] [expr {$b - 60}] [expr {$c + 30}] [expr {$d + 60}]]
-            }
-        }
-    }
-    dict set devices $key gates [lsort -real -index 0 $gates]
-    dict set devices $key pads [lsort -real -index 0 $pads]
-}
+# Read the pads and outline of each generated device
+read_devices
 
 # Clear the scratch cell
-foreach key [dict keys $devices] {
-    select cell $key
-    delete
-}
+clear_scratch
 
 # Build the top cell
 cellname rename lw_ramp_scratch lw_ramp
@@ -129,11 +61,6 @@ proc place {key x y} {
     global devices
     box [um $x] [um $y] [um $x] [um $y]
     getcell [dict get $devices $key cell] child 0 0
-}
-
-proc shift {r dx dy} {
-    lassign $r a b c d
-    return [list [expr {$a + $dx}] [expr {$b + $dy}] [expr {$c + $dx}] [expr {$d + $dy}]]
 }
 
 # Draw a tap strip with its contact row

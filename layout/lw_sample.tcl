@@ -1,5 +1,7 @@
 # lw_sample layout
 
+source layout/devices.tcl
+
 # Generated cells go to the block's own folder, the GDS and LEF to build/layout
 set root [pwd]
 set out $root/build/layout
@@ -7,16 +9,6 @@ set work $root/build/lw_sample/mag
 file mkdir $out $work
 cd $work
 puts "lw_sample: drawing into $work"
-
-# Paint in integer nanometres on the 5 nm grid
-proc um {nm} { return [format "%.3fum" [expr {$nm / 1000.0}]] }
-
-proc rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
-    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
 
 # Metal and via sizes
 set via1 260
@@ -34,15 +26,6 @@ set finger_pitch 1200
 cellname rename (UNNAMED) lw_sample_scratch
 load lw_sample_scratch
 set devices [dict create]
-proc generate {key type args} {
-    global devices
-    set parameters [sky130::${type}_defaults]
-    dict set parameters guard 0
-    foreach {name value} $args { dict set parameters $name $value }
-    box 0um 0um 0um 0um
-    magic::gencell sky130::$type $key {*}$parameters
-    dict set devices $key cell [instance list celldef $key]
-}
 
 # Gates of the N row face down and those of the P row face up, away from VHOLD
 generate n_switch sky130_fd_pr__nfet_01v8 w 1 l 0.15 topc 0 botc 1
@@ -54,37 +37,7 @@ generate p_inverter sky130_fd_pr__pfet_01v8 w 1 l 0.15 topc 0 botc 1
 generate hold_cap sky130_fd_pr__cap_mim_m3_1 w 22.2 l 22.2
 writeall force
 
-# Read the pads, gate contact and diffusion of each generated cell
-proc read_mag {file} {
-    set layers [dict create]
-    set layer ""
-    set handle [open $file]
-    foreach line [split [read $handle] \n] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
-            dict lappend layers $layer [list [expr {$x1 * 5}] [expr {$y1 * 5}] [expr {$x2 * 5}] [expr {$y2 * 5}]]
-        }
-    }
-    close $handle
-    return $layers
-}
-
-proc overlaps {a b} {
-    lassign $a ax1 ay1 ax2 ay2
-    lassign $b bx1 by1 bx2 by2
-    return [expr {$ax1 < $bx2 && $bx1 < $ax2 && $ay1 < $by2 && $by1 < $ay2}]
-}
-
-proc bounds {rects} {
-    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
-    foreach r $rects {
-        lassign $r a b c d
-        set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
-        set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
-    }
-    return [list $x1 $y1 $x2 $y2]
-}
-
+# Read the pads, gate contact and diffusion of each generated device
 dict for {key info} $devices {
     set layers [read_mag [dict get $info cell].mag]
     if {$key eq "hold_cap"} {
@@ -108,19 +61,11 @@ dict for {key info} $devices {
 }
 
 # Clear the scratch cell
-foreach key [dict keys $devices] {
-    select cell $key
-    delete
-}
+clear_scratch
 
 # Build the top cell
 cellname rename lw_sample_scratch lw_sample
 load lw_sample
-
-proc shift {r dx dy} {
-    lassign $r a b c d
-    return [list [expr {$a + $dx}] [expr {$b + $dy}] [expr {$c + $dx}] [expr {$d + $dy}]]
-}
 
 # Place a device centred on x, its diffusion's bottom or top edge on y, and
 # return its pads and gate contact
