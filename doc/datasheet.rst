@@ -34,17 +34,17 @@ between triggers and wakes while the input is sampled.
 
 ::
 
-    VSIG ─5k─┐ lw_sample                 lw_follower (signal)
-    VZERO ───┼─[TG mux]──┬─ VHOLD ─────[PMOS SF]──── vf_sig ───┐  lw_comp
-    VREF ────┘           │                                     ├─[preamp]─[inverters]─ CMP ─┐
-                       C_H 1 pF               lw_follower (replica)                          │
+    VSIG ─5k─┐ lw_sample                 lw_follower_pair (signal)
+    VZERO ─5k┼─[TG mux]──┬─ VHOLD ─────[PMOS SF]──── vf_sig ───┐  lw_comp
+    VREF ──5k┘           │                                     ├─[preamp]─[inverters]─ CMP ─┐
+                       C_H 1 pF               lw_follower_pair (replica)                     │
     VREF ─[lw_slope: OTA + res_high_po]─ IREF ─┐   ┌─ RAMP ─[PMOS SF]─ vf_ramp ─┘            │
                                                ▼   │                                         ▼
     lw_bias (beta multiplier,          lw_ramp: 7-bit trim array, 19:1 cascoded       lw_ctrl (SystemVerilog)
       start-up, PD) ─ IB_* to          PMOS source, C_R 4 pF, reset to VRST           Gray counter, latch, wake,
       every block                                                                     zero subtraction
 
-The 5 kΩ on VSIG is the source resistance that the benches drive the input through.
+The 5 kΩ on VSIG, VZERO and VREF is the source resistance that the benches drive each input through.
 
 Pins and ports
 --------------
