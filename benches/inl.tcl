@@ -63,6 +63,15 @@ set points [lmap conversion $conversions {
 set levels [::lulwilk::inl::bisect convert $points $resolution]
 lassign [::lulwilk::inl::worst_of $levels] inl code signed
 
+# Keep the transition levels for the datasheet's plot
+set channel [open [file join $folder transitions.txt] w]
+set index $::lulwilk::inl::first
+foreach level $levels {
+    puts $channel [format "%d %.7f" $index $level]
+    incr index
+}
+close $channel
+
 ::lulwilk::channel::report $calibration
 puts "sweep_conversions = [llength $conversions]"
 puts [format "sweep_top_v = %.2f" $top]

@@ -26,8 +26,11 @@ $(LW_LAYOUT_BUILD)/lw_ramp.merged.spice: $(LW_LAYOUT_BUILD)/lw_ramp.gds layout/m
 	$(SIGNOFF) extract signoff/lw_ramp.toml lw_ramp --out $(LW_LAYOUT_BUILD)/extract --to $(LW_LAYOUT_BUILD)
 	tclsh layout/merge_units.tcl $(LW_LAYOUT_BUILD)/lw_ramp.spice $@
 
-# Redraw the committed picture of the layout
-layout-picture: $(LW_LAYOUT_BUILD)/lw_ramp.gds
-	$(PYTHON_EXE) layout/render.py $< doc/lw_ramp_layout.png
+# Redraw the committed pictures of the drawn blocks
+LW_DRAWN := lw_ramp lw_follower_pair lw_comp lw_sample
+layout-picture: layout layout-lw_follower_pair layout-lw_comp layout-lw_sample
+	for cell in $(LW_DRAWN); do \
+		$(PYTHON_EXE) layout/render.py $(LW_LAYOUT_BUILD)/$$cell.gds doc/$${cell}_layout.png || exit 1; \
+	done
 
 .DEFAULT_GOAL := $(lw_layout_saved_goal)

@@ -1,4 +1,4 @@
-# lw_ramp layout picture
+# Layout picture of a drawn block
 
 import os
 import sys
@@ -9,7 +9,7 @@ if len(sys.argv) != 3:
     sys.exit("usage: render.py GDS PNG")
 gds, png = sys.argv[1:]
 if not os.path.isfile(gds):
-    sys.exit(f"{gds} is missing: run make layout")
+    sys.exit(f"{gds} is missing: run make all")
 
 # Load with the kit's layer colours
 view = lay.LayoutView()

@@ -7,7 +7,7 @@ package require lulwilk
 
 set zeroLevel 0.25
 
-lassign [::plot::arguments "tclsh doc/plots/transfer.tcl RUN COMMIT (RUN holds calibration.model.log)"] folder commit
+lassign [::plot::arguments "tclsh doc/plots/transfer.tcl RUN COMMIT (RUN holds calibration.model.log and transitions.txt)"] folder commit
 set name [::plot::run_name $folder $commit]
 set path [file join $folder calibration.model.log]
 puts "reading $path"
@@ -25,25 +25,34 @@ set conversions [lmap conversion [dict get $found conversions] {
     expr {$ovf ? [continue] : [list $level $result]}
 }]
 
-# Take the INL as the INL bench does
+# Take the INL from the transitions that the INL bench placed
+set transitions [file join $folder transitions.txt]
+set levels {}
+set expected $::lulwilk::inl::first
+foreach line [::plot::read_lines $transitions] {
+    if {[string trim $line] eq ""} {
+        continue
+    }
+    if {![regexp {^(\d+) (\S+)$} $line -> code level] || $code != $expected || ![string is double -strict $level]} {
+        ::plot::fail "$transitions: cannot read '$line' as the transition of code $expected"
+    }
+    lappend levels $level
+    incr expected
+}
 if {[catch {
-    set deviations [::lulwilk::inl::endpoint [::lulwilk::inl::transitions $conversions]]
-    lassign [::lulwilk::inl::worst $conversions] worst at
+    set deviations [::lulwilk::inl::endpoint $levels]
+    lassign [::lulwilk::inl::worst_of $levels] worst at
 } message]} {
-    ::plot::fail "$path: $message"
+    ::plot::fail "$transitions: $message"
 }
 puts [format "%d conversions, code %d, ZERO %d, INL %.3f LSB at code %d" [llength $conversions] \
     [dict get $found code] [dict get $found zero] $worst $at]
 
-# Keep every tenth conversion of the transfer curve
+# Keep every conversion of the transfer curve, one an LSB
 set transfer {}
-set index 0
 foreach conversion [lsort -real -index 0 $conversions] {
-    if {$index % 10 == 0} {
-        lassign $conversion level result
-        lappend transfer [list [format %.2f [expr {($level - $zeroLevel) * 1e3}]] $result]
-    }
-    incr index
+    lassign $conversion level result
+    lappend transfer [list [format %.2f [expr {($level - $zeroLevel) * 1e3}]] $result]
 }
 set code $::lulwilk::inl::first
 set inl [lmap deviation $deviations {

@@ -163,16 +163,32 @@ doc/records/.
 
 ## Layout
 
-lw_ramp is drawn by layout/lw_ramp.tcl in Magic from the kit's device generators. The NMOS units
-of the reference diode, the base, the trim bits and the dummies form one common-centroid array,
-the boost-stop and cascode-bias units sit in rows of their own, the PMOS sum and output units are
-interdigitated, and C_R is four MIM plates above the array. `make layout` writes
-build/layout/lw_ramp.gds, and `make extraction` extracts it through `signoff extract` and merges
-its parallel units into instances with m and mult for simulation. signoff/lw_ramp.toml holds the
-drawn block to DRC, LVS and its wake-up, and every bench of signoff/lulwilk.toml simulates the
-extracted ramp.
+Four blocks are drawn in Magic from the kit's device generators, each by a short script in
+layout/ that places the devices with the matching that the block needs (layout/devices.tcl
+holds the painting and device-reading procedures that they share). Each has its own
+configuration of kind analog in signoff/, which holds it to DRC, LVS, extraction, its LEF and
+one or more rows on the block alone, and every bench of signoff/lulwilk.toml simulates its
+extracted netlist.
+
+| Block | Drawn as | Own rows |
+|---|---|---|
+| lw_ramp | trim units and dummies in one common-centroid array, boost-stop and cascode-bias units in rows of their own, PMOS sum and output units interdigitated, C_R as four MIM plates above the array | wake-up |
+| lw_follower_pair | both followers' fingers as A, B, B, A well groups with dummy fingers, their current-source units in one common-centroid array, the outputs routed alike, the inputs apart behind VSS shields | systematic offset, ramp feedthrough onto a floating IN_SIG |
+| lw_comp | first-stage pair as a common-centroid quad with dummies, its loads as interleaved high-po segments, second and third stages side by side, quiet tracks between complementary nets | delay change over the common-mode span |
+| lw_sample | three transmission gates alike, each switch in two halves about its dummy, C_H as one MIM plate, VHOLD away from the select lines | settling in 100 ns from 5 kΩ |
+
+`make layout` writes build/layout/lw_ramp.gds and its LEF, `make layout-lw_follower_pair`,
+`make layout-lw_comp` and `make layout-lw_sample` the others, and `make all` builds them all.
+`make extraction` extracts lw_ramp through `signoff extract` and merges its parallel units into
+instances with m and mult for simulation; signoff extracts the other three itself. The hold
+step's bow against level is held by the row hold_step of signoff/lulwilk.toml on the drawn
+lw_sample.
 
 ![lw_ramp layout](doc/lw_ramp_layout.png)
 
-The picture is drawn by `make layout-picture` (layout/render.py with KLayout's Python module in
-`$PYTHON_EXE`).
+![lw_follower_pair layout](doc/lw_follower_pair_layout.png)
+![lw_comp layout](doc/lw_comp_layout.png)
+![lw_sample layout](doc/lw_sample_layout.png)
+
+The pictures are drawn by `make layout-picture` (layout/render.py with KLayout's Python module
+in `$PYTHON_EXE`).
