@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all test check convert clean record-calibration record-linearity record-edge-step
 
-all: cosim model extraction layout-lw_follower_pair layout-lw_sample layout-lw_comp
+all: cosim model extraction layout-lw_follower_pair layout-lw_sample layout-lw_comp lef
 
 include rtl/Makefile.inc
 include model/Makefile.inc

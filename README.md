@@ -146,14 +146,15 @@ Every control input is buffered by a sky130_fd_sc_hd__buf_2 on VDDD inside lw_ch
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and lw_channel, the top |
-| layout/ | the Magic script that draws lw_ramp, and the merge of its extracted units |
+| layout/ | the Magic scripts that draw lw_ramp, lw_follower_pair, lw_comp and lw_sample, and the merge of lw_ramp's extracted units |
+| lef/ | the drawn blocks' LEF views, written by `make lef` and refreshed by `make update-lef` |
 | rtl/ | the controller, its Gray counter and the d_cosim wrapper |
 | model/ | the channel's real-number model and the bench that runs it with the controller |
 | flow/ | the stock OpenROAD flow's configuration and constraints for the controller |
 | benches/ | ngspice decks and Tcl command benches that signoff runs; benches/dev/ holds design benches, benches/records/ the long records |
 | tcl/lulwilk/ | the measurement package: waveforms, counts, curves, INL, the model's parameters, channel runs |
 | tests/ | tcltest suite with its cases, the controller's testbench in tests/logic/, planted faults in tests/faults/ |
-| signoff/ | the configurations (lulwilk.toml for the channel, lw_ramp.toml for the drawn ramp), the locked limits and the open items |
+| signoff/ | the configurations (lulwilk.toml for the channel, one for each drawn block), the locked limits and the open items |
 | doc/ | datasheet, design review, design failures, performance notes, long records |
 
 Design benches run with `signoff sim benches/dev/dev.toml BENCH --corner tt`, and at the crossed
