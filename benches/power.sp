@@ -93,7 +93,7 @@ CCMP cmp 0 5f
 
 .control
 save v(vdda) i(VDDA) i(VMBIAS) i(VMSLOPE) i(VMSAMPLE) i(VMFOLLOW) i(VMRAMP) i(VMCOMP) v(done) v(trig) v(cmp)
-tran 5n 5.9u
+tran 5n 5.9u 0 5n
 
 * find the awake window, from the trigger to done
 meas tran trigger_at when v(trig)=0.5 rise=1

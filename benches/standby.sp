@@ -38,7 +38,7 @@ CCMP cmp 0 5f
 
 .control
 save i(VDDA)
-tran 10n 4u
+tran 10n 4u 0 10n
 meas tran idd avg i(VDDA) from=2u to=4u
 let standby = -idd * 1e6
 echo "standby_ua = $&standby"

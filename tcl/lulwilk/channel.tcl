@@ -185,7 +185,8 @@ proc ::lulwilk::channel::conversion_deck {code select level dataPath {options {}
         "" \
         ".control" \
         "save [join $probes { }]" \
-        "tran $::lulwilk::channel::step [format %.4fn [expr {$stop * 1e9}]]" \
+        "* at most 5 ns a step, and the edge step inside the grid's window" \
+        "tran $::lulwilk::channel::step [format %.4fn [expr {$stop * 1e9}]] 0 $::lulwilk::channel::step" \
         "set wr_singlescale" \
         "set wr_vecnames" \
         "wrdata $dataPath [join $probes { }]" \
@@ -353,7 +354,7 @@ proc ::lulwilk::channel::follower_deck {dataPath} {
         "" \
         ".control" \
         "save [join $vectors { }]" \
-        "tran 10n [format %.1fn [expr {($wake + 6e-6) * 1e9}]]" \
+        "tran 10n [format %.1fn [expr {($wake + 6e-6) * 1e9}]] 0 10n" \
         "set wr_singlescale" \
         "set wr_vecnames" \
         "wrdata $dataPath [join $vectors { }]" \
@@ -741,7 +742,8 @@ proc ::lulwilk::channel::word_reader {done asleep trigger} {
         "" \
         ".control" \
         "save v(done) v(ovf) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(cmp) v(pd) v(vdda) i(VDDA)" \
-        "tran $::lulwilk::channel::step [ns $stop]" \
+        "* at most 5 ns a step, and the edge step inside the grid's window" \
+        "tran $::lulwilk::channel::step [ns $stop] 0 $::lulwilk::channel::step" \
         "set wr_singlescale" \
         "set wr_vecnames" \
         "wrdata comparator.dat v(cmp)" \
@@ -867,7 +869,8 @@ proc ::lulwilk::channel::calibration_deck {stop dataPath {image ./lw_cosim.vvp}}
         "" \
         ".control" \
         "save [join $vectors { }]" \
-        "tran $::lulwilk::channel::step [ns $stop]" \
+        "* Every conversion of the search is edge-timed, so the whole record steps finely" \
+        "tran $::lulwilk::channel::step [ns $stop] 0 [format %.2fn [expr {[edge_step] * 1e9}]]" \
         "set wr_singlescale" \
         "set wr_vecnames" \
         "wrdata $dataPath [join $vectors { }]" \
