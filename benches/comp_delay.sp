@@ -122,6 +122,7 @@ foreach level 0700 0806 0912 1019 1125 1231 1338 1444 1550
 end
 let delay_change = longest - shortest
 echo "delay_change_ns = $&delay_change"
+echo "delay_max_ns = $&longest"
 
 * comparator supply while awake, before the crossings
 meas tran awake avg i(vcmp) from=0.7u to=0.8u

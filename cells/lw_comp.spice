@@ -56,18 +56,18 @@ XR2N6 R2N5 O2P VSS sky130_fd_pr__res_high_po_0p35 L=14.15
 
 * third stage to one rail-to-rail node
 XT3 T3 NB VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 m=2 mult=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 ; 10 uA
-XM3P D3N O2P T3 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM3N D3P O2N T3 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM3P D3N O2P T3 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; a quarter of the gate on O2, offset divided by the preamp gain
+XM3N D3P O2N T3 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XL3N D3N D3N VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; short, low |Vgs| for headroom
 XL3P D3P D3P VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XK3N DEC D3N VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XK3P D4 D3P VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XN4D D4 D4 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN4O DEC D4 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN4D D4 D4 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; a quarter of the gates on D4, half the drain on DEC
+XN4O DEC D4 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCLR DEC PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 ; no floating gate in PD
 
 * output, low in PD
-XI1P DECB DEC VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XI1P DECB DEC VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 ; weak pull-up lowers the threshold, so DEC rises less before OUT fires
 XI1N DECB DEC VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1
 XO1P OX DECB VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; nor, drives one buf_2
 XO2P OUT PD OX VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1

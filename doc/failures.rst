@@ -294,5 +294,19 @@ Complementary nets sat on neighbouring buses and tracks, so their coupling (15.8
 and O1N, 11.8 fF between DEC and DECB) acted as Miller load, and buses ran past a 37 µm resistor
 row. A quiet net or a gap now separates any two switching buses and tracks, the segments are
 half as tall, and the resistor row sits between the quad and the stage row. The extracted delay
-is 17 to 26 ns and its change over the common-mode span at most 0.93 ns, still above the 20 ns
-budget at tt and at the slow corners (signoff/pending).
+was then 17 to 26 ns and its change over the common-mode span at most 0.93 ns, still above the
+20 ns budget at tt and at the slow corners.
+
+Comparator delay over its budget
+--------------------------------
+
+Every net that crossed rows ran through the bus field on the left: the third stage's nets between
+the stage row and the PMOS row ran tens of micrometres each (12 to 16 fF), O1 climbed the resistor
+row and ran along the bus field (40 to 46 fF), and segments joined at their feet ran risers over
+the resistor bodies. The bus field now carries only the ports and bias nets, every other net gets
+a short track between its own risers, rows are joined by metal3 and metal4 links, the load chains
+end on top and meet under the stages, and their feet are strapped in metal1 under the row. With the
+third stage's input pair and the decision inverter's pull-up made smaller, the extracted delay is
+10.7 to 17.1 ns over the corners (ss_cold worst) and its change at most 0.75 ns, held by a row of
+the block's own. The INL at ss_cold rose from 0.623 to 0.757 LSB, because the old wiring's steeper
+fall of delay with common mode had partly cancelled the followers' rise at the top of the span.

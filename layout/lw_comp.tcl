@@ -28,13 +28,14 @@ set devices [dict create]
 generate n_tail sky130_fd_pr__nfet_01v8 w 5 l 1 nf 4
 generate n_pair sky130_fd_pr__nfet_01v8 w 5 l 0.5 nf 4
 generate n_s2 sky130_fd_pr__nfet_01v8 w 4 l 0.5 nf 2
-generate n_s3 sky130_fd_pr__nfet_01v8 w 4 l 0.5
-generate n_s4 sky130_fd_pr__nfet_01v8 w 2 l 0.5
+generate n_s3 sky130_fd_pr__nfet_01v8 w 2 l 0.25
+generate n_s4 sky130_fd_pr__nfet_01v8 w 1 l 0.25
 generate n_min sky130_fd_pr__nfet_01v8 w 0.42 l 0.15
 generate n_inv sky130_fd_pr__nfet_01v8 w 0.5 l 0.15
 generate p_bias sky130_fd_pr__pfet_01v8 w 4 l 1
 generate p_load sky130_fd_pr__pfet_01v8 w 4 l 0.2
 generate p_min sky130_fd_pr__pfet_01v8 w 1 l 0.15
+generate p_inv sky130_fd_pr__pfet_01v8 w 0.42 l 0.15
 generate p_out sky130_fd_pr__pfet_01v8 w 2 l 0.15
 generate r_load1 sky130_fd_pr__res_high_po_0p69 l 15.45
 generate r_load2 sky130_fd_pr__res_high_po_0p35 l 14.15
@@ -67,15 +68,30 @@ proc tap {kind x1 x2 xm y} {
     rect metal1 $xm [expr {$y + 120}] $x2 [expr {$y + 480}]
 }
 
+# Tell whether a track fits on a level: no other track within 800 along it, and no
+# track of a Miller partner on the level either side where their spans overlap
+proc fits {levels level net lo hi} {
+    global miller
+    foreach near [list $level [expr {$level - 1}] [expr {$level + 1}]] {
+        if {$near < 0 || $near >= [llength $levels]} { continue }
+        foreach entry [lindex $levels $near] {
+            lassign $entry other a b
+            if {$near == $level && $a < $hi + 800 && $lo < $b + 800} { return 0 }
+            if {$near != $level && $a < $hi && $lo < $b && [list $net $other] in $miller} { return 0 }
+        }
+    }
+    return 1
+}
+
 # Draw a row of devices on a tap strip, every terminal carried up on metal2 to its metal1
 # track. A MOS item is {key source drain gate dummy}, a resistor segment {key bottom top}.
-# Nets with a bus get a track of their own, and a quiet track or a gap separates any two
-# switching ones, because coupling between complementary nodes doubles as Miller load.
-# Nets local to the row share tracks where their spans do not overlap.
-proc row {kind y items gap tapnet {lift 900}} {
+# Bus nets run their tracks out to the bus field, every other net keeps a track that spans
+# its own risers, and links join those tracks from row to row.
+proc row {kind y items gap tapnet {lift 900} {shift 0}} {
     global devices row_start riser_pitch landing via1 riser track track_pitch row_tracks
-    global bus_x bus_list switching
-    set x $row_start
+    global bus_x bus_list
+    set row_begin [expr {$row_start + $shift}]
+    set x $row_begin
     set placed {}
     set top 0
     foreach item $items {
@@ -91,6 +107,8 @@ proc row {kind y items gap tapnet {lift 900}} {
     set row_end [expr {$x - $gap}]
     set terminals {}
     set stubs {}
+    set under [dict create]
+    set over {}
     foreach device $placed {
         lassign $device dx dy item
         set key [lindex $item 0]
@@ -100,6 +118,8 @@ proc row {kind y items gap tapnet {lift 900}} {
             # resistor segment, bottom pad first
             lassign $item key bottom top_net
             set pads [lsort -integer -index 1 $pads]
+            dict lappend under $bottom [lindex $pads 0]
+            lappend over $top_net
             foreach pad $pads net [list $bottom $top_net] {
                 lassign $pad a b c d
                 lappend terminals [list [expr {($a + $c) / 2 / 5 * 5}] pad $pad $net]
@@ -145,6 +165,29 @@ proc row {kind y items gap tapnet {lift 900}} {
         rect metal1 $a [expr {$y + 300}] $c $d
     }
 
+    # Join resistor segments that meet only at their feet with metal1 under the row, each
+    # strap below the straps that it spans, so those nets carry no riser over the bodies
+    set straps {}
+    dict for {net pads} $under {
+        if {$net in $over || [llength $pads] < 2} { continue }
+        set xs [concat {*}[lmap p $pads {list [lindex $p 0] [lindex $p 2]}]]
+        lappend straps [list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $pads]
+        set terminals [lsearch -all -inline -not -index 3 $terminals $net]
+    }
+    foreach strap $straps {
+        lassign $strap net lo hi pads
+        set level 0
+        foreach other $straps {
+            if {[lindex $other 1] > $lo && [lindex $other 2] < $hi} { incr level }
+        }
+        set y2 [expr {$y + $lift - 170 - $level * 500}]
+        rect metal1 $lo [expr {$y2 - 320}] $hi $y2
+        foreach pad $pads {
+            lassign $pad a b c d
+            rect metal1 $a [expr {$y2 - 320}] $c [expr {$b + 200}]
+        }
+    }
+
     # Place risers left to right
     set terminals [lsort -integer -index 0 $terminals]
     set last -1000000
@@ -155,7 +198,8 @@ proc row {kind y items gap tapnet {lift 900}} {
         lappend assigned [linsert $terminal 0 $rx]
     }
 
-    # Stack the bus nets' tracks above the tallest device, then pack the local nets
+    # Stack the tracks above the tallest device, the local nets packed by span and the
+    # bus nets above them
     set span [dict create]
     foreach terminal $assigned {
         lassign $terminal rx - - - net
@@ -166,46 +210,37 @@ proc row {kind y items gap tapnet {lift 900}} {
             dict set span $net [list $rx $rx]
         }
     }
-    set quiet {}
-    set busy {}
-    foreach net $bus_list {
-        if {![dict exists $span $net]} { continue }
-        if {$net in $switching} { lappend busy $net } else { lappend quiet $net }
-    }
-    set ty [expr {$top + 600}]
-    set track_y [dict create]
-    set previous quiet
-    while {[llength $busy] || [llength $quiet]} {
-        if {$previous eq "busy" || ![llength $busy]} {
-            if {[llength $quiet]} {
-                dict set track_y [lindex $quiet 0] $ty
-                set quiet [lrange $quiet 1 end]
-            }
-            set previous quiet
-        } else {
-            dict set track_y [lindex $busy 0] $ty
-            set busy [lrange $busy 1 end]
-            set previous busy
-        }
-        incr ty $track_pitch
-    }
     set locals {}
     dict for {net range} $span {
         if {![dict exists $bus_x $net]} { lappend locals [concat $net $range] }
     }
+    set order [lsort -integer -index 1 $locals]
+    foreach net $bus_list {
+        if {[dict exists $span $net]} {
+            lappend order [list $net [dict get $bus_x $net] [lindex [dict get $span $net] 1]]
+        }
+    }
     set levels {}
-    foreach entry [lsort -integer -index 1 $locals] {
+    set level_of [dict create]
+    foreach entry $order {
         lassign $entry net lo hi
         set level 0
-        while {$level < [llength $levels] && [lindex $levels $level] > $lo - 800} { incr level }
-        if {$level == [llength $levels]} { lappend levels $hi } else { lset levels $level $hi }
-        dict set track_y $net [expr {$ty + $level * $track_pitch}]
+        while {![fits $levels $level $net $lo $hi]} { incr level }
+        while {[llength $levels] <= $level} { lappend levels {} }
+        lset levels $level [concat [lindex $levels $level] [list $entry]]
+        dict set level_of $net $level
     }
-    set ty [expr {$ty + [llength $levels] * $track_pitch}]
+    set base [expr {$top + 600}]
+    set track_y [dict create]
+    dict for {net level} $level_of {
+        dict set track_y $net [expr {$base + $level * $track_pitch}]
+    }
+    set ty [expr {$base + [llength $levels] * $track_pitch}]
 
     # Draw landings, vias and risers
     set half [expr {$landing / 2}]
     set reach [dict create]
+    set risers [dict create]
     foreach terminal $assigned {
         lassign $terminal rx desired what pad net
         lassign $pad a b c d
@@ -222,26 +257,112 @@ proc row {kind y items gap tapnet {lift 900}} {
         rect metal2 [expr {$rx - $riser / 2}] $ly [expr {$rx + $riser / 2}] [expr {$tyn + $track}]
         rect via1 [expr {$rx - $via1 / 2}] [expr {$tyn + 30}] [expr {$rx + $via1 / 2}] [expr {$tyn + 30 + $via1}]
         dict lappend reach $net $rx
+        dict lappend risers $net [list $rx $ly $tyn]
     }
-    lappend row_tracks [list $kind $y $row_end $tapnet $track_y $reach]
+    lappend row_tracks [list $kind $y $row_begin $row_end $tapnet $track_y $reach $risers]
     return $ty
 }
 
-# Bus field on the left, one metal2 line a net. A quiet line or a spare place separates
-# any two switching nets, and the inputs sit at the far end from the output.
+# Tell whether a shape on a layer keeps metal spacing from every other net's shapes
+proc clear {net layer shape} {
+    global jumpers
+    lassign $shape x1 y1 x2 y2
+    foreach entry $jumpers {
+        lassign $entry other other_layer rect
+        if {$other ne $net && $other_layer eq $layer
+                && [overlaps [list [expr {$x1 - 300}] [expr {$y1 - 300}] [expr {$x2 + 300}] [expr {$y2 + 300}]] $rect]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Join a net's risers in two rows: from above the track of a riser in the lower row to
+# the foot of a riser in the upper row, up on metal3 and across on metal4 (on metal3 for
+# a short jog), crossing at the lower or the upper end. The pair of risers is the nearest
+# unless given as indices from the left.
+proc link {net lower upper at {pick {}}} {
+    global row_tracks via2 via3 jumpers
+    set below [lsort -integer -index 0 [dict get [lindex $row_tracks $lower 7] $net]]
+    set above [lsort -integer -index 0 [dict get [lindex $row_tracks $upper 7] $net]]
+    if {[llength $pick]} {
+        set from [lindex $below [lindex $pick 0]]
+        set to [lindex $above [lindex $pick 1]]
+    } else {
+        set best {}
+        foreach low $below {
+            foreach high $above {
+                set distance [expr {abs([lindex $high 0] - [lindex $low 0])}]
+                if {![llength $best] || $distance < [lindex $best 0]} { set best [list $distance $low $high] }
+            }
+        }
+        lassign $best - from to
+    }
+    lassign $from x1 - tyn
+    lassign $to x2 ly
+    set y1 [expr {$tyn + 380}]
+    set y2 [expr {$ly + 330}]
+    set yh [expr {$at eq "low" ? $y1 : $y2}]
+    set across [expr {abs($x2 - $x1) < 1000 ? "metal3" : "metal4"}]
+    set shapes {}
+    foreach {x y} [list $x1 $y1 $x2 $y2] {
+        lappend shapes metal3 [list [expr {$x - 250}] [expr {$y - 110}] [expr {$x + 250}] [expr {$y + 390}]]
+    }
+    lappend shapes \
+        metal3 [list [expr {$x1 - 170}] $y1 [expr {$x1 + 170}] $yh] \
+        metal3 [list [expr {$x2 - 170}] $yh [expr {$x2 + 170}] $y2]
+    if {$across eq "metal3"} {
+        lappend shapes metal3 [list [expr {min($x1, $x2) - 250}] [expr {$yh - 110}] [expr {max($x1, $x2) + 250}] [expr {$yh + 390}]]
+    } else {
+        foreach x [list $x1 $x2] {
+            lappend shapes metal3 [list [expr {$x - 250}] [expr {$yh - 110}] [expr {$x + 250}] [expr {$yh + 390}]]
+        }
+        lappend shapes metal4 [list [expr {min($x1, $x2) - 170}] [expr {$yh - 25}] [expr {max($x1, $x2) + 170}] [expr {$yh + $via2 + 25}]]
+    }
+    foreach {layer shape} $shapes {
+        if {![clear $net $layer $shape]} {
+            puts stderr "lw_comp: the link of $net from row $lower to row $upper ($x1 to $x2, crossing $at) meets another"
+            exit 1
+        }
+    }
+
+    # Carry the lower riser above its track to the via
+    rect metal2 [expr {$x1 - 160}] [expr {$tyn + 320}] [expr {$x1 + 160}] [expr {$y1 + $via2 + 45}]
+    foreach {layer shape} $shapes {
+        rect $layer {*}$shape
+        lappend jumpers [list $net $layer $shape]
+    }
+    foreach {x y} [list $x1 $y1 $x2 $y2] {
+        rect via2 [expr {$x - $via2 / 2}] $y [expr {$x + $via2 / 2}] [expr {$y + $via2}]
+    }
+    if {$across eq "metal4"} {
+        foreach x [list $x1 $x2] {
+            rect via3 [expr {$x - $via3 / 2}] [expr {$yh - 20}] [expr {$x + $via3 / 2}] [expr {$yh + $via3 - 20}]
+        }
+    }
+}
+
+# Bus field on the left, one metal2 line a net, for the ports and the bias nets that run
+# through every row. Every signal between rows goes by links.
 set ports {VDDA VSS PD IB INP INN OUT}
-set switching {O1P O1N O2P O2N D3P D3N D4 DEC DECB OUT}
-set bus_list {INP INN VSS O1P T1 O1N VDDA O2P T2 O2N NB D3P PD D3N T3 D4 PDB DEC IB DECB {} OUT}
+set bus_list {INP VSS INN T1 VDDA T2 NB PD T3 IB}
+
+# Pairs of nets that move in opposite senses, never on neighbouring tracks
+set miller {}
+foreach {a b} {INP O1N INN O1P O1P O1N O1P O2N O1N O2P O2P O2N O2P D3N O2N D3P D3N D3P
+        D3N DEC D3P D4 D4 DEC DEC DECB DECB OUT} {
+    lappend miller [list $a $b] [list $b $a]
+}
 set bus_x [dict create]
 set x 1000
 foreach net $bus_list {
-    if {$net ne ""} { dict set bus_x $net $x }
+    dict set bus_x $net $x
     incr x $bus_pitch
 }
-set bus_list [lsearch -all -inline -not -exact $bus_list {}]
 set row_start [expr {$x + 2000}]
 set row_tracks {}
 set bus_reach [dict create]
+set jumpers {}
 
 # Tail and bias units, the bias diode at the centre and each tail spread about it
 set dummy_tail {n_tail VSS VSS VSS 1}
@@ -257,10 +378,12 @@ set dummy_pair {n_pair VSS VSS VSS 1}
 set side_p {n_pair T1 O1N INP 0}
 set side_n {n_pair T1 O1P INN 0}
 set quad_row [expr {$y + 400}]
-set y [row n $quad_row [list $dummy_pair $side_p $side_n $dummy_pair] 1200 VSS]
-set y [row n [expr {$y + 400}] [list $dummy_pair $side_n $side_p $dummy_pair] 1200 VSS]
+set y [row n $quad_row [list $dummy_pair $side_p $side_n $dummy_pair] 1200 VSS 900 12500]
+set y [row n [expr {$y + 400}] [list $dummy_pair $side_n $side_p $dummy_pair] 1200 VSS 900 12500]
 
-# Load resistors in series segments, each pair interleaved ABBA so both share a centroid
+# Load resistors in series segments, each pair interleaved ABBA so both share a centroid.
+# Each chain runs from VDDA on top and ends on top, and the second-stage loads are drawn
+# first and the first-stage loads reversed, so all four outputs meet in the middle.
 proc segments {key nets_a nets_b} {
     set order {a b b a a b b a a b b a}
     set count [dict create a 0 b 0]
@@ -269,25 +392,25 @@ proc segments {key nets_a nets_b} {
         set chain [expr {$side eq "a" ? $nets_a : $nets_b}]
         set k [dict get $count $side]
         dict incr count $side
-        set lower [lindex $chain $k]
-        set upper [lindex $chain [expr {$k + 1}]]
+        set upper [lindex $chain $k]
+        set lower [lindex $chain [expr {$k + 1}]]
         if {$k % 2} { lassign [list $upper $lower] lower upper }
         lappend items [list $key $lower $upper]
     }
     return $items
 }
 set items [concat \
-    [segments r_load1 {VDDA r1p1 r1p2 r1p3 r1p4 r1p5 O1N} {VDDA r1n1 r1n2 r1n3 r1n4 r1n5 O1P}] \
-    [segments r_load2 {VDDA r2p1 r2p2 r2p3 r2p4 r2p5 O2N} {VDDA r2n1 r2n2 r2n3 r2n4 r2n5 O2P}]]
-set y [row n [expr {$y + 400}] $items 1200 VSS 1500]
+    [segments r_load2 {VDDA r2n1 r2n2 r2n3 r2n4 r2n5 O2P} {VDDA r2p1 r2p2 r2p3 r2p4 r2p5 O2N}] \
+    [lreverse [segments r_load1 {VDDA r1n1 r1n2 r1n3 r1n4 r1n5 O1P} {VDDA r1p1 r1p2 r1p3 r1p4 r1p5 O1N}]]]
+set y [row n [expr {$y + 400}] $items 1200 VSS 1800]
 
 # Second and third stages side by side, then the output logic, with the static devices
 # at the far end so the switching nets' tracks stay short
 set items {
     {n_s2 T2 O2N O1P 0}
-    {n_s2 T2 O2P O1N 0}
-    {n_s3 T3 D3N O2P 0}
     {n_s3 T3 D3P O2N 0}
+    {n_s3 T3 D3N O2P 0}
+    {n_s2 T2 O2P O1N 0}
     {n_s4 VSS D4 D4 0}
     {n_s4 VSS DEC D4 0}
     {n_min VSS DEC PD 0}
@@ -297,16 +420,17 @@ set items {
     {n_min VSS PDB PD 0}
     {n_min VSS NB PD 0}
 }
-set y [row n [expr {$y + 400}] $items 1200 VSS]
+set y [row n [expr {$y + 400}] $items 1200 VSS 900 14800]
 
-# PMOS devices in one well: third-stage loads, the output gates, then the bias mirror
-set well_bottom [expr {$y + 2000}]
+# PMOS devices in one well: third-stage loads over their pair, the output gates, then
+# the bias mirror
+set well_bottom [expr {$y + 1000}]
 set items {
-    {p_load VDDA DEC D3N 0}
-    {p_load VDDA D3N D3N 0}
     {p_load VDDA D3P D3P 0}
     {p_load VDDA D4 D3P 0}
-    {p_min VDDA DECB DEC 0}
+    {p_load VDDA D3N D3N 0}
+    {p_load VDDA DEC D3N 0}
+    {p_inv VDDA DECB DEC 0}
     {p_out VDDA OX DECB 0}
     {p_out OX OUT PD 0}
     {p_min VDDA PDB PD 0}
@@ -317,15 +441,35 @@ set items {
     {p_bias VDDA IB IB 0}
     {p_bias VDDA VDDA VDDA 1}
 }
-set y [row p [expr {$y + 2400}] $items 1200 VDDA]
+set y [row p [expr {$y + 1400}] $items 1200 VDDA 900 18000]
 set well_top [expr {$y + 200}]
 
+# Link each signal from row to row
+foreach {net lower upper at pick} {
+    O2N 3 4 low {}
+    O2P 3 4 low {0 1}
+    O1N 1 2 low {1 0}
+    O1P 1 2 high {1 1}
+    O1N 2 3 low {}
+    O1P 2 3 low {}
+    O1N 3 4 high {}
+    O1P 3 4 high {}
+    D3P 4 5 low {}
+    D3N 4 5 low {}
+    D4 4 5 high {}
+    DEC 4 5 low {}
+    DECB 4 5 low {}
+    OUT 4 5 low {}
+    PDB 4 5 low {}
+} {
+    link $net $lower $upper $at $pick
+}
+
 # Draw the taps and tracks of every row
-set well_right 0
 foreach entry $row_tracks {
-    lassign $entry kind ry row_end tapnet track_y reach
-    if {$kind eq "p"} { set well_right [expr {max($well_right, $row_end)}] }
-    tap $kind [expr {$row_start - 400}] [expr {$row_end + 400}] [expr {[dict get $bus_x $tapnet] - 160}] $ry
+    lassign $entry kind ry row_begin row_end tapnet track_y reach
+    if {$kind eq "p"} { set well [list $row_begin $row_end] }
+    tap $kind [expr {$row_begin - 400}] [expr {$row_end + 400}] [expr {[dict get $bus_x $tapnet] - 160}] $ry
     dict lappend bus_reach $tapnet [expr {$ry + 120}] [expr {$ry + 480}]
     set xb [dict get $bus_x $tapnet]
     rect via1 [expr {$xb - 130}] [expr {$ry + 170}] [expr {$xb + 130}] [expr {$ry + 430}]
@@ -345,33 +489,42 @@ foreach entry $row_tracks {
 }
 
 # Well over the PMOS row
-rect nwell [expr {$row_start - 1000}] $well_bottom [expr {$well_right + 1000}] $well_top
+lassign $well well_left well_right
+rect nwell [expr {$well_left - 1000}] $well_bottom [expr {$well_right + 1000}] $well_top
 
-# Place XC1 over the quad, beside the bus field
+# Place XC1 over the first-stage loads, its bottom plate against O1N's link, and carry
+# its top plate across on metal4 to O1P's link
+proc tallest {net} {
+    global jumpers
+    set best {}
+    foreach entry $jumpers {
+        lassign $entry other layer shape
+        if {$other eq $net && $layer eq "metal3"
+                && (![llength $best] || [lindex $shape 3] - [lindex $shape 1] > [lindex $best 3] - [lindex $best 1])} {
+            set best $shape
+        }
+    }
+    return $best
+}
+lassign [tallest O1N] nx1 ny1 nx2 ny2
+lassign [tallest O1P] px1 py1 px2 py2
 lassign [dict get $devices cap outline] cx1 cy1 cx2 cy2
-set cap_dx [expr {$row_start - $cx1}]
-set cap_dy [expr {$quad_row + 2000 - $cy1}]
+set cap_dx [expr {$nx2 - 100 - $cx1}]
+set cap_dy [expr {($ny1 + $ny2) / 2 / 5 * 5}]
 place cap $cap_dx $cap_dy
-set layers [dict get $devices cap layers]
-set plate_y1 [expr {$cap_dy + $cy1}]
-set plate_y2 [expr {$cap_dy + $cy2}]
+lassign [lindex [dict get $devices cap layers mimcapcontact] 0] tx1 ty1 tx2 ty2
+set strap_y [expr {$cap_dy - 500}]
+rect metal4 [expr {$px1 - 10}] $strap_y [expr {$cap_dx + $tx1 + 1000}] [expr {$strap_y + 1000}]
+set px [expr {($px1 + $px2) / 2}]
+rect metal3 [expr {$px - 250}] [expr {$strap_y + 250}] [expr {$px + 250}] [expr {$strap_y + 750}]
+rect via3 [expr {$px - $via3 / 2}] [expr {$strap_y + 340}] [expr {$px + $via3 / 2}] [expr {$strap_y + 660}]
 
-# Join the bottom plate to O1N on metal3
-set o1n_x [dict get $bus_x O1N]
-rect metal3 [expr {$o1n_x - 250}] $plate_y1 [expr {$cap_dx + $cx1 + 100}] [expr {$plate_y1 + 1000}]
-rect via2 [expr {$o1n_x - 140}] [expr {$plate_y1 + 360}] [expr {$o1n_x + 140}] [expr {$plate_y1 + 640}]
-dict lappend bus_reach O1N [expr {$plate_y1 + 300}] [expr {$plate_y1 + 700}]
-
-# Carry the top plate up on metal4 and over to O1P
-lassign [lindex [dict get $layers mimcapcontact] 0] tx1 ty1 tx2 ty2
-set line_y [expr {$plate_y2 + 800}]
-set o1p_x [dict get $bus_x O1P]
-rect metal4 [expr {$cap_dx + $tx1}] [expr {$cap_dy + $ty2 - 500}] [expr {$cap_dx + $tx2}] [expr {$line_y + 1000}]
-rect metal4 [expr {$o1p_x - 250}] $line_y [expr {$cap_dx + $tx2}] [expr {$line_y + 1000}]
-rect metal3 [expr {$o1p_x - 250}] $line_y [expr {$o1p_x + 250}] [expr {$line_y + 1000}]
-rect via3 [expr {$o1p_x - 160}] [expr {$line_y + 340}] [expr {$o1p_x + 160}] [expr {$line_y + 660}]
-rect via2 [expr {$o1p_x - 140}] [expr {$line_y + 360}] [expr {$o1p_x + 140}] [expr {$line_y + 640}]
-dict lappend bus_reach O1P [expr {$line_y + 300}] [expr {$line_y + 700}]
+# Label OUT at the foot of its riser in the PMOS row
+lassign [lindex [dict get [lindex $row_tracks end 7] OUT] 0] rx ly
+box [um [expr {$rx - 160}]] [um $ly] [um [expr {$rx + 160}]] [um [expr {$ly + 320}]]
+label OUT c metal2
+port make [expr {[lsearch $ports OUT] + 1}]
+port class output
 
 # Run each bus from its lowest to its highest tap-off, with the port label at its top
 foreach net $bus_list {
@@ -389,7 +542,6 @@ foreach net $bus_list {
         port make [expr {[lsearch $ports $net] + 1}]
         if {$net eq "VDDA"} { port use power; port class inout }
         if {$net eq "VSS"} { port use ground; port class inout }
-        if {$net eq "OUT"} { port class output }
         if {$net in {PD IB INP INN}} { port class input }
     }
 }

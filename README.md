@@ -175,7 +175,7 @@ extracted netlist.
 |---|---|---|
 | lw_ramp | trim units and dummies in one common-centroid array, boost-stop and cascode-bias units in rows of their own, PMOS sum and output units interdigitated, C_R as four MIM plates above the array | wake-up |
 | lw_follower_pair | both followers' fingers as A, B, B, A well groups with dummy fingers, their current-source units in one common-centroid array, the outputs routed alike, the inputs apart behind VSS shields | systematic offset, ramp feedthrough onto a floating IN_SIG |
-| lw_comp | first-stage pair as a common-centroid quad with dummies, its loads as interleaved high-po segments, second and third stages side by side, quiet tracks between complementary nets | delay change over the common-mode span |
+| lw_comp | first-stage pair as a common-centroid quad with dummies, its loads as interleaved high-po segments, second and third stages side by side, short local tracks and metal3 and metal4 links between rows, no two nets that move in opposite senses side by side | delay change over the common-mode span, delay |
 | lw_sample | three transmission gates alike, each switch in two halves about its dummy, C_H as one MIM plate, VHOLD away from the select lines | settling in 100 ns from 5 kΩ |
 
 `make layout` writes build/layout/lw_ramp.gds and its LEF, `make layout-lw_follower_pair`,
