@@ -325,7 +325,7 @@ Supplies and conditions
 -----------------------
 
 VDDA and VDDD are both at the corner's supply. The levels below are those that every bench
-applies: VZERO and VREF through 1 kΩ, VRST through 200 Ω and VSIG through 5 kΩ.
+applies: VSIG, VZERO and VREF through 5 kΩ each, and VRST through 200 Ω.
 
 .. list-table::
    :header-rows: 1
@@ -387,10 +387,11 @@ Electrical characteristics
 --------------------------
 
 Each row below is a row of the specification (signoff/lulwilk.limits.toml), or one of the
-project's own in signoff/lulwilk.toml. The source column says what was simulated. lw_ramp is
-simulated from its extracted layout with its parallel units merged, and every other block from
-its schematic netlist, all on transistors. Rows marked model come from the real-number model, and
-the noise is an estimate from .noise.
+project's own in signoff/lulwilk.toml. The source column says what was simulated. lw_ramp,
+lw_follower_pair, lw_comp and lw_sample are simulated from their extracted layouts (lw_ramp with
+its parallel units merged), and lw_bias and lw_slope from their schematic netlists, all on
+transistors. Rows marked model come from the real-number model, and the noise is an estimate from
+.noise.
 
 .. results start
 
@@ -564,33 +565,50 @@ Plots
    :alt: Ramp voltage against time at trim codes 0, 64 and 127
 
    The ramp from its release at codes 0, 64 and 127, built as the model builds it from the
-   model's parameters that the INL bench wrote at tt in the clean-clone run of commit 6407a73
-   named under Electrical characteristics. The parameters were characterised on the extracted
-   lw_ramp with schematic blocks.
+   model's parameters that the INL bench wrote at tt (``signoff sim signoff/lulwilk.toml inl
+   --corner tt``) on commit e5b4f52. The parameters were characterised on the extracted
+   lw_ramp, lw_follower_pair, lw_comp and lw_sample with schematic lw_bias and lw_slope.
 
 .. figure:: plots/transfer.png
    :alt: Transfer curve and INL of the model
 
-   Transfer curve and INL of the model in the same run (INL 0.402 LSB at code 550 at tt). The
-   model calibrates itself through the controller and then converts a sweep of the input in
-   tenths of an LSB, across the span and past it, and the conversions that overflow are left
-   out. The INL is taken against the endpoint line through the transitions of codes 1 and 979,
-   as the INL bench takes it.
+   Transfer curve and INL of the model in the same run (INL 0.326 LSB at tt). The model
+   calibrates itself through the controller and then converts a sweep of the input in steps of
+   one LSB, across the span and past it, and the conversions that overflow are left out. The INL
+   is taken against the endpoint line through the transitions of codes 1 and 979, each placed
+   by bisection to 0.01 LSB, as the INL bench takes it.
 
 .. figure:: plots/wake.png
-   :alt: Bias and ramp currents after PD falls, normalised to their final values
+   :alt: Supply and ramp currents after PD falls, normalised to their final values
 
    Wake-up at tt from benches/dev/wake_plot.sp (``signoff sim benches/dev/dev.toml wake_plot
-   --corner tt``), which is the wake bench that also writes its currents. lw_ramp is extracted, and
-   lw_bias, lw_slope, the followers and the comparator are schematic, on the blocks of commit
-   095fb0a. The grey band is ±1 % of each final value, and each legend entry gives the time after
-   which that current stays inside it. The ramp current peaks at 32 times its final value during
-   the wake boost, which is off the top panel.
+   --corner tt``), which is the wake bench that also writes its currents, on commit e5b4f52.
+   lw_ramp, lw_follower_pair and lw_comp are extracted, and lw_bias and lw_slope are schematic.
+   The follower pair and the comparator are metered in their own supplies. The grey band is
+   ±1 % of each final value, and each legend entry gives the time after which that current stays
+   inside it. The ramp current peaks at 25 times its final value during the wake boost, which is
+   off the top panel.
 
 .. figure:: lw_ramp_layout.png
    :alt: Layout of lw_ramp
 
    The drawn ramp generator, lw_ramp (layout/render.py).
+
+.. figure:: lw_follower_pair_layout.png
+   :alt: Layout of lw_follower_pair
+
+   The drawn signal and replica followers, lw_follower_pair: the current-source array above, the
+   follower fingers in four well groups below.
+
+.. figure:: lw_comp_layout.png
+   :alt: Layout of lw_comp
+
+   The drawn comparator, lw_comp.
+
+.. figure:: lw_sample_layout.png
+   :alt: Layout of lw_sample
+
+   The drawn input mux and hold capacitor, lw_sample, with C_H on the right.
 
 Using the model
 ---------------
@@ -601,7 +619,9 @@ analog inputs (VSIG, VZERO, VREF, VRST) as real and the rest as logic. It reads 
 of one corner and one mismatch sample. The file is written as channel.params into the run folder
 of every characterisation (the trim, convert, function and inl benches, at each corner and
 sample). It holds the reset level, the wake time, the ramp at code 0 and at each bit alone, the
-followers' transfer curves, and the comparator's delay and offset.
+followers' transfer curves, the comparator's delay at eight common-mode levels at code 127, each
+taken from a ramp released 60 mV below its meeting with a 0.5 ns step around the edge, and the
+comparator's offset.
 
 The model wakes a fixed time after PD falls, holds the selected input while its switch is
 closed, and builds the ramp of the trim code from the code-0 ramp and the bits that are set. It
@@ -659,5 +679,6 @@ Open items
 signoff/pending lists every open item with its reason. The one that bears on integration is the
 slope mismatch, whose σ of 0.89 % at code 64 is over its 0.8 % budget (Performance, section
 Mismatch), so a channel at ss_hot or ff_cold is more likely than planned to need a code beyond
-the trim range. A shared ramp for sixteen channels is not designed yet, and it will load the
-ramp with about 0.3 pF (Design review, case 9).
+the trim range. The sixteen-channel bank on one calibrated ramp is not built yet, and its parts
+stand in signoff/pending. Its replicas and wiring will load the ramp with 0.5 to 0.7 pF, so the
+bank's C_R is centred again on that load (Design review, cases 9 and 37 to 41).

@@ -7,7 +7,7 @@ source [file join [file dirname [file normalize [info script]]] plot.tcl]
 set fall 1e-6
 set span 2.5e-6
 set probes {
-    i(vsense_follow) {followers' supply}
+    i(vsense_follow) {follower pair supply}
     i(vsense_cmp)  {comparator supply}
     i(vsense_ref)  {slope reference bias}
     i(vrst)        {ramp current}
