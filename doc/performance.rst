@@ -1,28 +1,32 @@
 Performance
 ===========
 
-The figures here come from transistor-level runs: lw_ramp from its extracted layout (with the
-parallel units merged, see below) and every other block from its schematic, unless a figure
-says otherwise. The run that made each figure is named beside it. Figures from the real-number
-model say so.
+The figures here come from transistor-level runs: lw_ramp, lw_follower_pair, lw_comp and
+lw_sample from their extracted layouts (lw_ramp with its parallel units merged, see below), and
+lw_bias and lw_slope from their schematics, unless a figure says otherwise. The run that made
+each figure is named beside it. Figures from the real-number model say so.
 
 Simulation time
 ---------------
 
 One whole-channel conversion (wake from sleep, sample, 4.2 µs of ramp and count, controller in
-d_cosim under Icarus) takes 6.6 s of ngspice analysis time at tt alone on the machine, as printed
-by ``rusage`` in the function bench's own conversion run (``signoff sim signoff/lulwilk.toml
-function --corner tt``), and 9.1 s in the clean-clone run below, beside the other benches.
-The clock and the Gray counter run inside the co-simulated wrapper, so ngspice takes a time
-point only where an analog node or a controller output moves.
+d_cosim under Icarus) took 18.3 s of ngspice analysis time at tt and 26.9 s at ss_cold, as
+printed by ``rusage`` in the function bench's own conversion run of the clean-clone run below,
+beside the other benches. The clock and the Gray counter run inside the co-simulated wrapper, so
+ngspice takes a time point only where an analog node or a controller output moves, and every
+0.5 ns over the 136 ns window where the model's count puts the comparator's edge.
 
-The characterisation that each command bench runs first (eight ramp transients, four comparator
-delay points at code 127 and one slow follower sweep) takes 71 s of wall time at tt on the
-extracted ramp alone on the machine (trim bench, ``signoff sim``), against a budget of 90 s, and
-took 95 s in the clean-clone run below, beside the other benches. The model's parameters are
-then written from it, the model is checked against the counts of the eight ramp transients, and
-the controller's calibration runs on the model under Verilator, which together take about 2 s.
-The INL bench's sweep of 11,101 model conversions takes about 45 s.
+The characterisation that each command bench runs first has eight ramp transients (codes 0 and
+each bit alone), one slow follower sweep, and nine delay runs: code 127 at eight levels from
+0.25 to 0.74 V and code 0 at the zero level, each released 60 mV below its meeting and stepped at
+0.5 ns around the edge that the static curves predict. It took 156 s of wall time at tt beside
+the helpers' runs (``signoff sim signoff/lulwilk.toml function --corner tt``) and 190 s in the
+clean-clone run below, against a budget of 90 s (signoff/pending). The ramp transients take
+about 6 s each and the delay runs 8 to 15 s each; the extracted blocks carry about twice the
+nodes of their schematics. The model's parameters are then written from it and the
+controller's calibration runs on the model under Verilator, in about 2 s. The INL bench then
+converts a sweep of 1,111 levels one LSB apart and places each of the 979 transitions by
+bisection to 0.01 LSB in seven rounds of 979 conversions.
 
 Magic writes each of lw_ramp's 752 drawn units as a device of its own. That keeps the mismatch
 of every unit, but a characterisation ramp on that netlist took 47 s at ss_hot. ``make
@@ -31,15 +35,26 @@ share all four nets, model and size into one instance with m = mult = N
 (layout/merge_units.tcl). The kit's models draw one mismatch value with the σ of N units for such
 an instance, which is what N separate parallel units give. The merged netlist has 42 MOS
 instances and keeps every extracted capacitor, and the same ramp runs in 6.5 s with the same ramp
-voltage and comparator edge to every printed digit.
+voltage and comparator edge to every printed digit. The other three drawn blocks are small and
+are simulated as signoff extracts them, every finger and unit a device of its own.
+
+Edge timing
+-----------
+
+Every stretch where a comparator edge can fall steps at 0.5 ns, through the breakpoints of a
+source that feeds nothing, and an edge outside its window fails the run. The trim, convert and
+function benches give the same figures at 0.2 ns as at 0.5 ns at ss_cold (doc/records/edge_step.rst,
+``make record-edge-step``). The same change took the characterisation's delay over the span at
+tt from a bowed 14.99 to 17.69 ns (four points, 5 ns steps) to a flat 17.88 to 18.06 ns (eight
+points), and with the drawn blocks to 21.4 to 21.5 ns.
 
 Search and conversion at each corner
 ------------------------------------
 
 From the function bench of ``signoff run signoff/lulwilk.toml`` in ``.ci/run`` on a clean clone
-of commit 6407a73 (extracted ramp, nominal devices). The code, pedestal and ZERO are those of the
-controller's calibration on the model at that corner, which the bench writes through the
-register port before the transistors convert.
+of commit e5b4f52 (drawn blocks extracted, nominal devices). The code, pedestal and ZERO are
+those of the controller's calibration on the model at that corner, which the bench writes through
+the register port before the transistors convert 0.49 V above zero.
 
 .. list-table::
    :header-rows: 1
@@ -51,57 +66,59 @@ register port before the transistors convert.
      - Result for 0.49 V
      - Error (LSB)
      - Comparator offset (mV)
-     - Model check (counts)
-     - Follower source margin (mV)
+     - Channel delay (ns)
+     - Follower source headroom (mV)
    * - tt
      - 56
-     - 37
-     - 8
-     - 981
-     - 1
-     - 0.83
-     - 0
-     - 276
-   * - ss_cold
-     - 106
      - 39
      - 8
-     - 984
-     - 4
-     - −0.27
+     - 982
      - 2
-     - 53
-   * - ss_hot
-     - 117
-     - 37
-     - 8
-     - 981
-     - 1
-     - −0.23
-     - 1
-     - 271
-   * - ff_cold
-     - 5
+     - 0.17
+     - 21.51
+     - 348
+   * - ss_cold
+     - 107
      - 39
+     - 8
+     - 983
+     - 3
+     - 0.16
+     - 25.99
+     - 113
+   * - ss_hot
+     - 118
+     - 37
      - 8
      - 980
      - 0
-     - −0.48
+     - 0.16
+     - 23.73
+     - 356
+   * - ff_cold
+     - 5
+     - 40
+     - 8
+     - 981
      - 1
-     - 300
+     - 0.16
+     - 18.34
+     - 363
    * - ff_hot
      - 12
      - 39
      - 8
-     - 980
-     - 0
-     - 0.96
-     - 1
-     - 523
+     - 982
+     - 2
+     - 0.16
+     - 17.99
+     - 611
 
-The comparator offset is the part of its delay that scales with 1/slope, taken from the code-0
-ramp against code 127 at the zero level. The model check is the largest difference between the
-model's count and the transistors' over the eight characterisation ramps at PEDESTAL = 0.
+The comparator offset is the part of the channel's delay that scales with 1/slope, taken from
+the code-0 delay run against code 127 at the zero level. The channel delay is the longest of the
+eight delay points less that part, from the meeting of the followers' static curves to the
+returned CMP edge. The headroom is VDDA less the higher follower output over the sweep from 0.22
+to 0.81 V; the current sources need about 64 mV at ss_cold.
 
 Block currents
 --------------
@@ -119,27 +136,24 @@ asleep (bench power, tt, same run):
    * - lw_slope
      - 30.31
    * - lw_sample
-     - 0.00
-   * - lw_follower, signal
-     - 8.20
+     - 0.01
+   * - lw_follower_pair
+     - 16.36
    * - lw_ramp
      - 12.53
-   * - lw_follower, replica
-     - 8.20
    * - lw_comp
-     - 61.43
+     - 61.24
    * - whole channel
      - 0.232 mW at 1.8 V
 
 CI time
 -------
 
-``.ci/run`` on a clean clone of commit 6407a73, with an empty HOME and the specification's lock beside
-it, took 25 min 41 s of wall time on 8 cores and 140 CPU-minutes (136 user, 4 system). The same run on commit f62bccc, which
-only moves the controller's reset strobe within the deck builder, gave the same table in 28 min
-52 s and 148 CPU-minutes. Nearly all of
-it is the command benches, each of which characterises the channel first, and the flow. Summed
-over their runs, from each run folder's first to last file:
+``.ci/run`` on a clean clone of commit e5b4f52, with an empty HOME and the specification's lock
+beside it, took 34 min 6 s of wall time on 8 cores and 191 CPU-minutes (185 user, 6.5 system),
+while ``make record-edge-step`` ran beside it on one more core. Nearly all of it is the command
+benches, each of which characterises the channel first, and the flow. Summed over their runs,
+from each run folder's first to last file:
 
 .. list-table::
    :header-rows: 1
@@ -149,36 +163,41 @@ over their runs, from each run folder's first to last file:
      - Time (s)
    * - trim (5 corners, 8 samples at tt, ss_hot and ff_cold)
      - 29
-     - 3623
+     - 6236
    * - function (5 corners, 8 samples at ss_cold)
      - 13
-     - 1473
+     - 2646
    * - convert (5 corners)
      - 5
-     - 696
+     - 1086
    * - inl (5 corners, model)
      - 5
-     - 744
+     - 1009
    * - flow (stock OpenROAD flow, both corners)
      - 1
-     - 647
+     - 1172
    * - logic (Icarus and Verilator)
      - 1
-     - 64
+     - 42
+   * - sample (ss_cold and ff_hot)
+     - 2
+     - 70
    * - wake, startup, stability, noise, standby and power
      - 22
-     - 72
+     - 76
 
-The planted faults took another 315 s of wall time (the replica-body fault reruns the INL bench
-at five corners), and signoff/lw_ramp.toml (DRC, LVS, extraction, wake-up at five corners and
-its fault) about two minutes. The run was not repeated on 2 cores. From its CPU time it would
-take about 70 to 80 minutes there, inside CI's 120 minutes.
+The planted faults of signoff/lulwilk.toml took another 344 s of wall time (the replica-body
+fault rebuilds the follower pair and reruns the INL bench at five corners). The four drawn
+blocks' own configurations took about four minutes together, most of it lw_comp's delay deck at
+five corners (67 s) and lw_ramp's extraction and wake-up. The run was not repeated on 2 cores.
+From its CPU time it would take about 100 minutes there, inside CI's 120 minutes.
 
 Mismatch
 --------
 
 Every group of equal units is one instance with m = mult = N, so each group draws the σ of its N
-units. The figures below come from 30 fixed-seed samples at tt with lw_bias in circuit.
+units. The figures below come from 30 fixed-seed samples at tt with lw_bias in circuit, run
+before the signal path was drawn, on the schematic followers, comparator and mux.
 
 .. list-table::
    :header-rows: 1
@@ -266,7 +285,8 @@ benches/dev/crossed.toml adds four corners to the locked five, for ``signoff sim
 1.71 V and −20 °C with res and cap low, ff at 1.89 V and 85 °C with res and cap high, ff at
 1.71 V and 85 °C with res and cap low, and ss at 1.89 V and −20 °C with res and cap high. Each
 block's shortest bench ran once at each of them (startup, wake, stability, the block design
-benches, standby at ff and 1.71 V, and the trim bench with 8 samples at the first two).
+benches, standby at ff and 1.71 V, and the trim bench with 8 samples at the first two). These
+runs came before the signal path was drawn and were not repeated on the drawn blocks.
 
 .. list-table::
    :header-rows: 1
