@@ -31,6 +31,17 @@ proc bounds {rects} {
     return [list $x1 $y1 $x2 $y2]
 }
 
+# Draw a tap strip with its contact row under a row of devices of kind n or p, its
+# metal1 running from xm to its right end
+proc tap {kind x1 x2 xm y} {
+    if {$kind eq "n"} { set diff psd; set contact psc } else { set diff nsd; set contact nsc }
+    rect $diff $x1 $y $x2 [expr {$y + 600}]
+    rect $contact [expr {$x1 + 200}] [expr {$y + 215}] [expr {$x2 - 200}] [expr {$y + 385}]
+    rect locali [expr {$x1 + 100}] [expr {$y + 135}] [expr {$x2 - 100}] [expr {$y + 465}]
+    rect mcon [expr {$x1 + 200}] [expr {$y + 215}] [expr {$x2 - 200}] [expr {$y + 385}]
+    rect metal1 $xm [expr {$y + 120}] $x2 [expr {$y + 480}]
+}
+
 # Generate a device once into the scratch cell, with no guard ring and, for a
 # transistor, its gate contacts on top unless the arguments say otherwise
 proc generate {key type args} {

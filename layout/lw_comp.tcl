@@ -58,16 +58,6 @@ proc place {key x y} {
     getcell [dict get $devices $key cell] child 0 0
 }
 
-# Draw a tap strip with its contact row
-proc tap {kind x1 x2 xm y} {
-    if {$kind eq "n"} { set diff psd; set contact psc } else { set diff nsd; set contact nsc }
-    rect $diff $x1 $y $x2 [expr {$y + 600}]
-    rect $contact [expr {$x1 + 200}] [expr {$y + 215}] [expr {$x2 - 200}] [expr {$y + 385}]
-    rect locali [expr {$x1 + 100}] [expr {$y + 135}] [expr {$x2 - 100}] [expr {$y + 465}]
-    rect mcon [expr {$x1 + 200}] [expr {$y + 215}] [expr {$x2 - 200}] [expr {$y + 385}]
-    rect metal1 $xm [expr {$y + 120}] $x2 [expr {$y + 480}]
-}
-
 # Tell whether a track fits on a level: no other track within 800 along it, and no
 # track of a Miller partner on the level either side where their spans overlap
 proc fits {levels level net lo hi} {

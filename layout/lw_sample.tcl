@@ -125,16 +125,6 @@ proc gate_landing {gate side} {
     return [list $x [expr {($y1 + $y2) / 2}]]
 }
 
-# Draw a tap strip with its contact row, its metal1 running left to its bus
-proc tap {kind x1 x2 xm y} {
-    if {$kind eq "p"} { set diff psd; set contact psc } else { set diff nsd; set contact nsc }
-    rect $diff $x1 $y $x2 [expr {$y + 600}]
-    rect $contact [expr {$x1 + 200}] [expr {$y + 215}] [expr {$x2 - 200}] [expr {$y + 385}]
-    rect locali [expr {$x1 + 100}] [expr {$y + 135}] [expr {$x2 - 100}] [expr {$y + 465}]
-    rect mcon [expr {$x1 + 200}] [expr {$y + 215}] [expr {$x2 - 200}] [expr {$y + 385}]
-    rect metal1 $xm [expr {$y + 120}] $x2 [expr {$y + 480}]
-}
-
 # Bus field on the left, one metal2 line a net
 set bus_list {VSS VDDA VSIG VZERO VREF S_SIG S_ZERO S_REF SB_SIG SB_ZERO SB_REF}
 set bus_x [dict create]
@@ -263,7 +253,7 @@ foreach {name input} $inputs {
 # Body taps, each strip's metal1 running left to its bus
 set tap_x1 [expr {$row_start - 400}]
 set tap_x2 [expr {$row_end + 400}]
-foreach {kind y net} [list p $tap_bottom VSS p $n_tap_y VSS n $p_tap_y VDDA n $tap_top VDDA] {
+foreach {kind y net} [list n $tap_bottom VSS n $n_tap_y VSS p $p_tap_y VDDA p $tap_top VDDA] {
     set xb [dict get $bus_x $net]
     tap $kind $tap_x1 $tap_x2 [expr {$xb - 160}] $y
     via1_at $xb [expr {$y + 300}]
