@@ -37,9 +37,10 @@ clean:
 RECORD_CORNER ?= tt
 record-calibration record-linearity: record-%: all
 	@mkdir -p build/records; status=0; \
+	commit=$$(git rev-parse --short HEAD); git diff --quiet HEAD || commit="$$commit with uncommitted changes"; \
 	$(SIGNOFF) sim benches/records/records.toml $* --corner $(RECORD_CORNER) --samples 0 \
 		--out build/records/$* || status=$$?; \
-	tclsh benches/records/record.tcl $* $(RECORD_CORNER) build/records/$* $$status; exit $$status
+	tclsh benches/records/record.tcl $* $(RECORD_CORNER) build/records/$* $$status "$$commit"; exit $$status
 
 # The edge-timed benches at the 0.5 ns fine step and at 0.2 ns
 EDGE_CORNER ?= ss_cold

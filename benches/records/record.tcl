@@ -1,9 +1,9 @@
 #!/usr/bin/env tclsh
 # Record a long run in doc/records
 
-lassign $argv bench corner folder status
-if {$status eq ""} {
-    puts stderr "usage: record.tcl BENCH CORNER RUN_FOLDER STATUS"
+lassign $argv bench corner folder status commit
+if {$commit eq ""} {
+    puts stderr "usage: record.tcl BENCH CORNER RUN_FOLDER STATUS COMMIT"
     exit 2
 }
 set root [file normalize [file join [file dirname [info script]] .. ..]]
@@ -24,8 +24,6 @@ foreach line [split $text \n] {
         lappend kept "   $line"
     }
 }
-set commit [exec git -C $root rev-parse --short HEAD]
-set dirty [expr {[exec git -C $root status --porcelain --untracked-files=no] eq "" ? "" : " with uncommitted changes"}]
 set verdict [expr {$status == 0 ? "finished" : "FAILED (exit status $status)"}]
 
 # Write the record
@@ -38,8 +36,9 @@ set title "Record: $bench at $corner"
 puts $channel $title
 puts $channel [string repeat = [string length $title]]
 puts $channel ""
-puts $channel "Run of `signoff sim benches/records/records.toml $bench --corner $corner` on commit $commit$dirty, $verdict."
-puts $channel "The extracted ramp generator and the schematic blocks were simulated on transistors."
+puts $channel "Run of `signoff sim benches/records/records.toml $bench --corner $corner` on commit $commit, $verdict."
+puts $channel "lw_ramp, lw_follower_pair, lw_comp and lw_sample were simulated from their extracted layouts"
+puts $channel "and lw_bias and lw_slope from their schematics, on transistors."
 puts $channel ""
 puts $channel "::"
 puts $channel ""
