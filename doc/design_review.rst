@@ -318,7 +318,7 @@ signoff/pending.
      - minor
      - Each co-simulated conversion prints the window of its VDDA average and says when it
        holds the register writes.
-     - The records when next run.
+     - doc/records/linearity.rst, rerun on the drawn signal path.
    * - 34
      - The logic bench's channels all had identical linear followers, a flat delay and no
        offset, CAL_FAIL at code 127 was seen by one channel only, and benches/logic.tcl

@@ -149,11 +149,13 @@ asleep (bench power, tt, same run):
 CI time
 -------
 
-``.ci/run`` on a clean clone of commit e5b4f52, with an empty HOME and the specification's lock
-beside it, took 34 min 6 s of wall time on 8 cores and 191 CPU-minutes (185 user, 6.5 system),
-while ``make record-edge-step`` ran beside it on one more core. Nearly all of it is the command
-benches, each of which characterises the channel first, and the flow. Summed over their runs,
-from each run folder's first to last file:
+``.ci/run`` on a clean clone of commit 9f6c4f3, with an empty HOME and the specification's lock
+beside it, took 25 min 42 s of wall time on 8 cores and 134 CPU-minutes (129 user, 5 system), with
+the calibration record running beside it on one more core for its first five minutes. The run on
+commit e5b4f52 gave the same table in 34 min 6 s and 191 CPU-minutes, while ``make
+record-edge-step`` ran beside it. Nearly all of it is the command benches, each of which
+characterises the channel first, and the flow. Summed over their runs in the e5b4f52 run, from
+each run folder's first to last file:
 
 .. list-table::
    :header-rows: 1
@@ -190,7 +192,8 @@ The planted faults of signoff/lulwilk.toml took another 344 s of wall time (the 
 fault rebuilds the follower pair and reruns the INL bench at five corners). The four drawn
 blocks' own configurations took about four minutes together, most of it lw_comp's delay deck at
 five corners (67 s) and lw_ramp's extraction and wake-up. The run was not repeated on 2 cores.
-From its CPU time it would take about 100 minutes there, inside CI's 120 minutes.
+From the CPU time of the slower run it would take about 100 minutes there, inside CI's 120
+minutes.
 
 Mismatch
 --------
