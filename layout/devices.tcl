@@ -42,6 +42,40 @@ proc tap {kind x1 x2 xm y} {
     rect metal1 $xm [expr {$y + 120}] $x2 [expr {$y + 480}]
 }
 
+# Bus field on the left, one metal2 line a net bus_pitch apart, with the rows to its right
+proc bus_field {nets pitch} {
+    global bus_x bus_reach row_start
+    set bus_x [dict create]
+    set x 1000
+    foreach net $nets {
+        dict set bus_x $net $x
+        incr x $pitch
+    }
+    set row_start [expr {$x + 2000}]
+    set bus_reach [dict create]
+}
+
+# Carry a terminal up to its track: a metal1 landing on the pad's top end (a source or
+# drain) or on the gate contact with a stub, a via, a metal2 riser at rx and a via on
+# the track at ty. Returns the landing's bottom edge.
+proc terminal_riser {rx what pad ty} {
+    global landing riser track
+    set half [expr {$landing / 2}]
+    lassign $pad a b c d
+    if {$what eq "pad"} {
+        set ly [expr {$d - $landing}]
+        rect metal1 [expr {min($a, $rx - $half)}] $ly [expr {max($c, $rx + $half)}] $d
+    } else {
+        set ly $b
+        rect metal1 [expr {min($a, $rx - $half)}] $b [expr {max($c, $rx + $half)}] $d
+        rect metal1 [expr {$rx - $half}] $b [expr {$rx + $half}] [expr {$b + $landing}]
+    }
+    rect via1 [expr {$rx - 130}] [expr {$ly + 30}] [expr {$rx + 130}] [expr {$ly + 290}]
+    rect metal2 [expr {$rx - $riser / 2}] $ly [expr {$rx + $riser / 2}] [expr {$ty + $track}]
+    rect via1 [expr {$rx - 130}] [expr {$ty + 30}] [expr {$rx + 130}] [expr {$ty + 290}]
+    return $ly
+}
+
 # Generate a device once into the scratch cell, with no guard ring and, for a
 # transistor, its gate contacts on top unless the arguments say otherwise
 proc generate {key type args} {

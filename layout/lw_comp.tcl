@@ -228,24 +228,12 @@ proc row {kind y items gap tapnet {lift 900} {shift 0}} {
     set ty [expr {$base + [llength $levels] * $track_pitch}]
 
     # Draw landings, vias and risers
-    set half [expr {$landing / 2}]
     set reach [dict create]
     set risers [dict create]
     foreach terminal $assigned {
         lassign $terminal rx desired what pad net
-        lassign $pad a b c d
-        if {$what eq "pad"} {
-            set ly [expr {$d - $landing}]
-            rect metal1 [expr {min($a, $rx - $half)}] $ly [expr {max($c, $rx + $half)}] $d
-        } else {
-            set ly $b
-            rect metal1 [expr {min($a, $rx - $half)}] $b [expr {max($c, $rx + $half)}] $d
-            rect metal1 [expr {$rx - $half}] $b [expr {$rx + $half}] [expr {$b + $landing}]
-        }
         set tyn [dict get $track_y $net]
-        rect via1 [expr {$rx - $via1 / 2}] [expr {$ly + 30}] [expr {$rx + $via1 / 2}] [expr {$ly + 30 + $via1}]
-        rect metal2 [expr {$rx - $riser / 2}] $ly [expr {$rx + $riser / 2}] [expr {$tyn + $track}]
-        rect via1 [expr {$rx - $via1 / 2}] [expr {$tyn + 30}] [expr {$rx + $via1 / 2}] [expr {$tyn + 30 + $via1}]
+        set ly [terminal_riser $rx $what $pad $tyn]
         dict lappend reach $net $rx
         dict lappend risers $net [list $rx $ly $tyn]
     }
@@ -343,15 +331,8 @@ foreach {a b} {INP O1N INN O1P O1P O1N O1P O2N O1N O2P O2P O2N O2P D3N O2N D3P D
         D3N DEC D3P D4 D4 DEC DEC DECB DECB OUT} {
     lappend miller [list $a $b] [list $b $a]
 }
-set bus_x [dict create]
-set x 1000
-foreach net $bus_list {
-    dict set bus_x $net $x
-    incr x $bus_pitch
-}
-set row_start [expr {$x + 2000}]
+bus_field $bus_list $bus_pitch
 set row_tracks {}
-set bus_reach [dict create]
 set jumpers {}
 
 # Tail and bias units, the bias diode at the centre and each tail spread about it

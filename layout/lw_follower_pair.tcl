@@ -57,14 +57,7 @@ proc center {r} {
 # beside it. OUT_RAMP and OUT_SIG lie between PD and PDB, so both outputs see alike
 # neighbours.
 set bus_list {IN_RAMP VDDA IB_SIG IB_RAMP PD OUT_RAMP OUT_SIG PDB VSS IN_SIG}
-set bus_x [dict create]
-set x 1000
-foreach net $bus_list {
-    dict set bus_x $net $x
-    incr x $bus_pitch
-}
-set row_start [expr {$x + 2000}]
-set bus_reach [dict create]
+bus_field $bus_list $bus_pitch
 
 # Run a metal1 track from its bus to x2
 proc track_to_bus {net y x2} {
@@ -152,23 +145,10 @@ proc row {kind y items gap tapnet tracks} {
     }
 
     # Draw landings, vias and risers
-    set half [expr {$landing / 2}]
     set reach [dict create]
     foreach terminal $assigned {
         lassign $terminal rx desired what pad net
-        lassign $pad a b c d
-        if {$what eq "pad"} {
-            set ly [expr {$d - $landing}]
-            rect metal1 [expr {min($a, $rx - $half)}] $ly [expr {max($c, $rx + $half)}] $d
-        } else {
-            set ly $b
-            rect metal1 [expr {min($a, $rx - $half)}] $b [expr {max($c, $rx + $half)}] $d
-            rect metal1 [expr {$rx - $half}] $b [expr {$rx + $half}] [expr {$b + $landing}]
-        }
-        set tyn [dict get $track_y $net]
-        via1_at $rx [expr {$ly + 160}]
-        rect metal2 [expr {$rx - $riser / 2}] $ly [expr {$rx + $riser / 2}] [expr {$tyn + $track}]
-        via1_at $rx [expr {$tyn + 160}]
+        terminal_riser $rx $what $pad [dict get $track_y $net]
         dict set reach $net $rx
     }
 

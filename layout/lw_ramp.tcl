@@ -155,23 +155,10 @@ proc row {kind y devices_in_row gap tapnet {strip 0}} {
     }
 
     # Draw landings, vias and risers
-    set half [expr {$landing / 2}]
     set reach [dict create]
     foreach terminal $assigned {
         lassign $terminal rx desired what pad net
-        lassign $pad a b c d
-        if {$what eq "pad"} {
-            set ly [expr {$d - $landing}]
-            rect metal1 [expr {min($a, $rx - $half)}] $ly [expr {max($c, $rx + $half)}] $d
-        } else {
-            set ly $b
-            rect metal1 [expr {min($a, $rx - $half)}] $b [expr {max($c, $rx + $half)}] $d
-            rect metal1 [expr {$rx - $half}] $b [expr {$rx + $half}] [expr {$b + $landing}]
-        }
-        set tyn [dict get $track_y $net]
-        rect via1 [expr {$rx - $via1 / 2}] [expr {$ly + 30}] [expr {$rx + $via1 / 2}] [expr {$ly + 30 + $via1}]
-        rect metal2 [expr {$rx - $riser / 2}] $ly [expr {$rx + $riser / 2}] [expr {$tyn + $track}]
-        rect via1 [expr {$rx - $via1 / 2}] [expr {$tyn + 30}] [expr {$rx + $via1 / 2}] [expr {$tyn + 30 + $via1}]
+        terminal_riser $rx $what $pad [dict get $track_y $net]
         dict lappend reach $net $rx
     }
     lappend row_tracks [list $kind $y $row_end $tapnet $track_y $reach]
@@ -263,15 +250,8 @@ puts "lw_ramp: trim array dealt, [dict get $tally dummy] spare places hold dummi
 
 # Bus field on the left, one metal2 line a net
 set bus_list {VSS VDDA IREF PD RST VRST RAMP T0 T1 T2 T3 T4 T5 T6 pdb sum co vb kick kickb bst dbase d0 d1 d2 d3 d4 d5 d6}
-set bus_x [dict create]
-set x 1000
-foreach net $bus_list {
-    dict set bus_x $net $x
-    incr x $bus_pitch
-}
-set row_start [expr {$x + 2000}]
+bus_field $bus_list $bus_pitch
 set row_tracks {}
-set bus_reach [dict create]
 
 # Rows of the trim array, with a dummy row below and above and a dummy at each end
 set y 0

@@ -127,14 +127,7 @@ proc gate_landing {gate side} {
 
 # Bus field on the left, one metal2 line a net
 set bus_list {VSS VDDA VSIG VZERO VREF S_SIG S_ZERO S_REF SB_SIG SB_ZERO SB_REF}
-set bus_x [dict create]
-set x 1000
-foreach net $bus_list {
-    dict set bus_x $net $x
-    incr x $bus_pitch
-}
-set row_start [expr {$x + 2000}]
-set bus_reach [dict create]
+bus_field $bus_list $bus_pitch
 
 # Columns of the three gates, SIG, ZERO and REF from left to right
 set inputs {SIG VSIG ZERO VZERO REF VREF}
