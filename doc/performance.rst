@@ -149,9 +149,11 @@ asleep (bench power, tt, same run):
 CI time
 -------
 
-``.ci/run`` on a clean clone of commit 9f6c4f3, with an empty HOME and the specification's lock
-beside it, took 25 min 42 s of wall time on 8 cores and 134 CPU-minutes (129 user, 5 system), with
-the calibration record running beside it on one more core for its first five minutes. The run on
+``.ci/run`` on a clean clone of commit 1ab6833, with an empty HOME and the specification's lock
+beside it, took 34 min 10 s of wall time on 8 cores and 205 CPU-minutes (198 user, 7 system), with
+nothing else running. The run on commit 9f6c4f3 took 25 min 42 s and 134 CPU-minutes, with the
+calibration record running beside it on one more core for its first five minutes, so the time
+of one run moves by about a third from run to run on this machine. The run on
 commit e5b4f52 gave the same table in 34 min 6 s and 191 CPU-minutes, while ``make
 record-edge-step`` ran beside it. Nearly all of it is the command benches, each of which
 characterises the channel first, and the flow. Summed over their runs in the e5b4f52 run, from
@@ -192,8 +194,8 @@ The planted faults of signoff/lulwilk.toml took another 344 s of wall time (the 
 fault rebuilds the follower pair and reruns the INL bench at five corners). The four drawn
 blocks' own configurations took about four minutes together, most of it lw_comp's delay deck at
 five corners (67 s) and lw_ramp's extraction and wake-up. The run was not repeated on 2 cores.
-From the CPU time of the slower run it would take about 100 minutes there, inside CI's 120
-minutes.
+From the CPU time of the slowest run it would take about 105 minutes there, inside CI's 120
+minutes but with little to spare.
 
 Mismatch
 --------
