@@ -310,13 +310,21 @@ cycles.
    difference is nearer to 900 is kept, the lower on a tie. When the search kept no bit, code 0
    has not been converted yet, and one more pair converts it.
 3. The pedestal is set to the kept code's zero count less 8, clamped to 0..127.
-4. One final zero conversion at the kept code and the new pedestal gives ZERO, which lands at
-   8 ± 1.
+4. One final zero conversion at the kept code and the new pedestal gives ZERO, which lands
+   near 8. Each pair's zero conversion starts 49 cycles after the trim code moves, before the
+   ramp current has settled, so the pedestal can come out short and ZERO read above 9, as it
+   does at ff_cold with mismatch.
 
 cal_done is set at the end. cal_fail is set with it when the kept code is 0 or 127, where the
 trim range may have run out, or when ZERO reads 0. A calibration takes 15 conversions, or 17
 when the search keeps no bit. That is under 80 µs at any pedestal. The trim output follows each
 trial from the start of its pair, so the channel's T0..T6 always see the code under test.
+
+The trim, pedestal and ZERO hold near the temperature and supply at which the calibration ran.
+The slope moves by about 0.05 % of gain a degree (the codes kept at −20 and 85 °C in
+Performance, section Search and conversion at each corner), so a calibration kept through a
+large temperature change fails the conversion and gain-error rows. Raise cal_req again whenever
+the die temperature has moved by more than 5 °C since the last calibration.
 
 Performance, section Mismatch, gives the codes that the search keeps at each corner and the
 fraction of channels that mismatch can push beyond either end of the trim.

@@ -349,3 +349,9 @@ signoff/pending.
      - Bench logic (triggers 1, 2, 3 and 5 cycles after release, held through reset, and
        with a calibration request held through reset).
 
+   * - 37
+     - A calibration kept through a large temperature change misses the conversion and
+       gain-error rows, and ZERO can read above 9.
+     - minor
+     - The documents say when to raise cal_req again, and that ZERO lands near 8.
+     - None: documents only.

@@ -105,14 +105,17 @@ result is raw less ZERO (floored at 0, two cycles later), and OVF is set when no
 then returns to sleep.
 
 The controller calibrates at reset release while cal_req is high, and on each rising edge of
-cal_req. It wakes once, and a 7-step binary search converts the zero level and the reference at
-each trial trim code with PEDESTAL = 0, keeping the code whose reference lands nearest 900 counts
-above the zero. The zero count of the kept code sets the pedestal so that a final zero conversion,
-which gives ZERO, lands at 8. A calibration takes 15 conversions (17 when the search ends at code
-0), under 80 us. cal_fail is set when the kept code is 0 or 127 or ZERO reads 0. The registers can
-also be written while asleep, which is how the transistor benches take the model's calibration. A
-trigger that rises while the controller is still leaving reset (within a cycle of rst_n rising)
-sets missed and starts nothing, and a trigger held high through reset starts nothing.
+cal_req. A calibration holds near the temperature at which it ran, so raise cal_req again after
+the die temperature has moved by more than 5 °C (datasheet, section Calibration). The controller
+wakes once, and a 7-step binary search converts the zero level and the reference at each trial
+trim code with PEDESTAL = 0, keeping the code whose reference lands nearest 900 counts above the
+zero. The zero count of the kept code sets the pedestal so that a final zero conversion, which
+gives ZERO, lands near 8. A calibration takes 15 conversions (17 when the search ends at code
+0), under 80 us. cal_fail is set when the kept code is 0 or 127 or ZERO reads 0. The registers
+can also be written while asleep, which is how the transistor benches take the model's
+calibration. A trigger that rises while the controller is still leaving reset (within a cycle of
+rst_n rising) sets missed and starts nothing, and a trigger held high through reset starts
+nothing.
 doc/datasheet.rst gives the timing, the registers and the figures.
 
 ### Channel ports (lw_channel)
