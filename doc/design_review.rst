@@ -349,7 +349,19 @@ signoff/pending.
      - Bench logic (triggers 1, 2, 3 and 5 cycles after release, held through reset, and
        with a calibration request held through reset).
 
-   * - 37
+Findings after sign-off
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D-1
      - A calibration kept through a large temperature change misses the conversion and
        gain-error rows, and ZERO can read above 9.
      - minor
